@@ -4,7 +4,7 @@
 .subckt buffer VDD VSS VO RFOUT VBN VBF
 
 * follower, gate AC-coupled from VO
-XCAB  VO   GB   cap_cmim w=45u l=45u                                                        ; 3 pF against 0.2 pF at GB
+XCAB  VO   GB   cap_cmim w=64u l=64u                                                        ; 6 pF against 0.2 pF at GB, -0.3 dB
 XRGB  VBF  GB   VSS rppd w=0.5u l=38u                                                       ; 20 kohm
 XMB   VDD  GB   BO  VSS sg13_lv_nmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=270u pd=249u   ; gm near 60 mS at 6 mA
 
@@ -15,6 +15,6 @@ XMSB  BO   VBN  VSS VSS sg13_lv_nmos w=210u l=0.5u ng=21 as=41.4p ad=41.4p ps=22
 XCO   BO   RFOUT cap_cmim w=115u l=115u                                                     ; 20 pF
 
 * estimated wire loads
-XWGB  GB   VSS cparasitic c=30f                                                             ; 3 pF bottom plate
+XWGB  GB   VSS cparasitic c=60f                                                             ; 6 pF bottom plate
 XWBO  BO   VSS cparasitic c=200f                                                            ; 20 pF bottom plate
 .ends buffer

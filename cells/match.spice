@@ -9,7 +9,9 @@ XRG2  VBF  G2   VSS rppd w=0.5u l=38u                                           
 XM2   VDD  G2   FB  VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u    ; 1/gm2 near 65 ohm at 1.5 mA
 
 * feedback resistor and DC block
-XRF   FB   FR   VSS rppd w=4u l=2u                                                          ; RF + 1/gm2 near 215 ohm
+XRF   FB   FS   VSS rppd w=4u l=1u                                                          ; with the switch, RF + 1/gm2 near 215 ohm
+XSF   FS   HG   FR   VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u     ; opens the feedback branch in settings 2 to 4, which would load RFIN
+XRFR  FS   FR   VSS rppd w=0.5u l=96u                                                       ; DC level of FR with the switch open
 XCF   RFIN FR   cap_cmim w=63.2u l=63.2u                                                    ; 6 pF, bottom plate on the driven side
 
 * follower sink, enabled at top gain
@@ -26,5 +28,6 @@ XSM   RM   ATT  VSS VSS sg13_lv_nmos w=100u l=0.13u ng=10 as=22p ad=19p ps=124u 
 * estimated wire loads
 XWG2  G2   VSS cparasitic c=10f
 XWFB  FB   VSS cparasitic c=15f
+XWFS  FS   VSS cparasitic c=10f
 XWFR  FR   VSS cparasitic c=60f                                                             ; 6 pF bottom plate
 .ends match
