@@ -14,10 +14,10 @@ Vs src 0 dc 0
 Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
 
 .control
-* devices that carry bias current in every setting
-set always = ( xcore.xstage.xm3.nsg13_lv_nmos xbuffer.xmb.nsg13_lv_nmos xbuffer.xmsb.nsg13_lv_nmos xbias.xmn1.nsg13_lv_nmos xbias.xmn2.nsg13_lv_nmos xbias.xmp0.nsg13_lv_pmos xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmr3a.nsg13_lv_nmos xbias.xmr3b.nsg13_lv_nmos )
-* devices that are on at top gain only
-set topgain = ( xcore.xstage.xm1.nsg13_lv_nmos xmatch.xm2.nsg13_lv_nmos xmatch.xms.nsg13_lv_nmos xbias.xmr1.nsg13_lv_nmos )
+* devices of the undrawn blocks that carry bias current in every setting
+set always = ( xbuffer.xmb.nsg13_lv_nmos xbuffer.xmsb.nsg13_lv_nmos xbias.xmn2.nsg13_lv_nmos xbias.xpsr.nsg13_lv_pmos xbias.xpn0.nsg13_lv_pmos xbias.xpst.nsg13_lv_pmos xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmr3a.nsg13_lv_nmos xbias.xmr3b.nsg13_lv_nmos )
+* and those that are on at top gain only
+set topgain = ( xmatch.xm2.nsg13_lv_nmos xmatch.xms.nsg13_lv_nmos xbias.xmr11.nsg13_lv_nmos xbias.xmr12.nsg13_lv_nmos )
 
 let worst = 10
 let setting = 1
@@ -36,7 +36,12 @@ while setting le 4
     alter vct3 dc=1
   end
   op
-  foreach device $always
+
+  set devices = ( $always )
+  if setting eq 1
+    set devices = ( $always $topgain )
+  end
+  foreach device $devices
     set vds = "@n.xdut.{$device}[vds]"
     set vdsat = "@n.xdut.{$device}[vdss]"
     let margin = abs($vds) - abs($vdsat)
@@ -45,17 +50,23 @@ while setting le 4
       let worst = margin
     end
   end
+
+  * core devices from their nets
+  * The core is drawn, and its extracted devices carry other names, so Vdsat comes from the
+  * replicas in the bias block, which run at the same current density.
+  let cascode = v(xdut.vo) - v(xdut.d) - @n.xdut.xbias.xmr3b.nsg13_lv_nmos[vdss]
+  echo "margin $&setting cascode $&cascode"
+  if cascode lt worst
+    let worst = cascode
+  end
   if setting eq 1
-    foreach device $topgain
-      set vds = "@n.xdut.{$device}[vds]"
-    set vdsat = "@n.xdut.{$device}[vdss]"
-    let margin = abs($vds) - abs($vdsat)
-      echo "margin $&setting $device $&margin"
-      if margin lt worst
-        let worst = margin
-      end
+    let input = v(xdut.d) - @n.xdut.xbias.xmr11.nsg13_lv_nmos[vdss]
+    echo "margin $&setting input $&input"
+    if input lt worst
+      let worst = input
     end
   end
+
   let setting = setting + 1
 end
 let headroom_min_mv = 1e3*worst

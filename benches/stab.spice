@@ -12,9 +12,10 @@ Vct3  ct3  0 0
 Vs src 0 dc 0
 
 * the top level, with the loop opened between the gain stage and the follower
-Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 core
+Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 d core
 Xmatch  vdd 0 rfin x hg att vbn vbf match
-Xbias   vdd 0 iref hg att vb1 vb3 vbn vbf bias
+Xref    vdd 0 iref sr st pr pt reference
+Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf bias
 Xbuffer vdd 0 vo load vbn vbf buffer
 
 * probe, plus terminal on the follower side

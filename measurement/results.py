@@ -31,6 +31,7 @@ ROWS = [
     ("IIP3, setting 4",                      "twotone",  "iip3_dbm",        "dBm"),
     ("Largest supply power",                 "power",    "power_mw",        "mW"),
     ("Smallest phase margin",                "stab",     "pm_min_deg",      "deg"),
+    ("Smallest phase margin, bias loops",    "bias_stab", "pm_min_deg",     "deg"),
     ("Settling after a change of setting",   "modes",    "settle_us",       "us"),
     ("Smallest saturation margin",           "headroom", "headroom_min_mv", "mV"),
 ]
@@ -49,33 +50,45 @@ def bench_figures(folder):
     return figures
 
 
-def run_folder(build, spec, bench, corner):
+def run_folder(build, spec, bench, corner, config="coaxpga"):
     # signoff sim keeps each bench in a folder of its own, signoff run keeps them all in one
     if spec:
         return Path(spec) / bench / corner
-    return Path(build) / f"coaxpga.sim.{bench}" / "spec" / bench / corner
+    return Path(build) / f"{config}.sim.{bench}" / "spec" / bench / corner
 
 
-def collect(build, corner, spec=None):
+def collect(build, corner, spec=None, config="coaxpga", partial=False):
+    """Rows of (label, value, unit, bench). With partial, a bench that has no run folder at
+    the corner gives None, because a sign-off run skips the rows of fewer corners there; a
+    bench that ran and printed no figure is always an error."""
     table = []
     cache = {}
     for label, bench, figure, unit in ROWS:
         if bench not in cache:
-            folder = run_folder(build, spec, bench, corner)
-            cache[bench] = folder, bench_figures(folder)
+            folder = run_folder(build, spec, bench, corner, config)
+            skipped = partial and not folder.is_dir()
+            cache[bench] = folder, None if skipped else bench_figures(folder)
         folder, figures = cache[bench]
+        if figures is None:
+            table.append((label, None, unit, bench))
+            continue
         if figure not in figures:
             raise MeasurementError(f"bench {bench} at {corner} printed no {figure} in {folder}")
         table.append((label, figures[figure], unit, bench))
     return table
 
 
-def format_table(table, corner):
-    width = max(len(label) for label, *_ in table)
-    lines = [f"{'Figure':<{width}}  {'Value':>9}  {'Unit':<4}  Bench ({corner}, schematic)",
-             f"{'-' * width}  {'-' * 9}  {'-' * 4}  {'-' * 20}"]
-    for label, value, unit, bench in table:
-        lines.append(f"{label:<{width}}  {value:>9.2f}  {unit:<4}  {bench}")
+def format_table(tables, view):
+    """One column of values for each (corner, table) pair of tables."""
+    first = tables[0][1]
+    width = max(len(label) for label, *_ in first)
+    corners = "".join(f"  {corner:>11}" for corner, _ in tables)
+    heading = f"{'Figure':<{width}}{corners}  {'Unit':<4}  Bench ({view})"
+    lines = [heading, "-" * len(heading)]
+    for row, (label, _, unit, bench) in enumerate(first):
+        values = "".join(f"  {'not run':>11}" if table[row][1] is None else f"  {table[row][1]:>11.2f}"
+                         for _, table in tables)
+        lines.append(f"{label:<{width}}{values}  {unit:<4}  {bench}")
     return "\n".join(lines)
 
 
@@ -83,10 +96,19 @@ def main(argv=None):
     command = parser("results", "print the table of bench figures")
     command.add_argument("--build", default="build/signoff", help="signoff's build folder")
     command.add_argument("--spec", help="one folder holding BENCH/CORNER for every bench (signoff run)")
-    command.add_argument("--corner", default="tt")
+    command.add_argument("--config", default="coaxpga", help="name of the configuration run")
+    command.add_argument("--corner", default="tt", help="one corner, or several separated by commas")
+    command.add_argument("--partial", action="store_true",
+                         help="mark a bench that has no run folder at a corner as not run")
+    command.add_argument("--view", default="schematic",
+                         help="what was simulated, for the heading (schematic, extracted core)")
     try:
         options = command.parse_args(argv)
-        print(format_table(collect(options.build, options.corner, options.spec), options.corner))
+        corners = [corner for corner in options.corner.split(",") if corner]
+        tables = [(corner, collect(options.build, corner, options.spec, options.config,
+                                   options.partial))
+                  for corner in corners]
+        print(format_table(tables, options.view))
     except MeasurementError as error:
         print(f"measurement.results: error: {error}", file=sys.stderr)
         return 1

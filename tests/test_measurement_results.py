@@ -44,9 +44,20 @@ def test_corner_kept_apart(case_dir):
 
 def test_table_text(case_dir):
     write_runs(case_dir, "tt")
-    text = format_table(collect("unused", "tt", spec=case_dir), "tt")
+    text = format_table([("tt", collect("unused", "tt", spec=case_dir))], "schematic")
     assert "schematic" in text.splitlines()[0]
     assert len(text.splitlines()) == len(ROWS) + 2
+
+
+def test_table_columns_in_corner_order(case_dir):
+    write_runs(case_dir, "tt")
+    write_runs(case_dir, "ss_hot", scale=-1.0)
+    tables = [(corner, collect("unused", corner, spec=case_dir)) for corner in ("ss_hot", "tt")]
+    lines = format_table(tables, "extracted core").splitlines()
+    assert lines[0].index("ss_hot") < lines[0].index("tt")
+    power = next(line for line in lines if line.startswith("Largest supply power"))
+    hot, typical = (float(word) for word in power.split()[3:5])
+    assert typical > 0 and hot == pytest.approx(-typical)
 
 
 def test_missing_figure(case_dir):
@@ -72,3 +83,41 @@ def test_cli_table(case_dir, run_module):
     result = run_module("results", "--spec", case_dir)
     assert result.returncode == 0, result.stderr
     assert "IIP3, setting 4" in result.stdout
+
+
+def test_cli_several_corners(case_dir, run_module):
+    write_runs(case_dir, "tt")
+    write_runs(case_dir, "ff_cold", scale=2.0)
+    result = run_module("results", "--spec", case_dir, "--corner", "tt,ff_cold")
+    assert result.returncode == 0, result.stderr
+    assert "ff_cold" in result.stdout.splitlines()[0]
+
+
+def test_cli_one_corner_missing(case_dir, run_module):
+    write_runs(case_dir, "tt")
+    result = run_module("results", "--spec", case_dir, "--corner", "tt,ss_cold")
+    assert result.returncode != 0
+    assert result.stdout == "" and "ss_cold" in result.stderr
+
+
+def test_partial_marks_bench_not_run(case_dir):
+    write_runs(case_dir, "tt")
+    write_runs(case_dir, "ss_hot")
+    for folder in (case_dir / "power" / "ss_hot").iterdir():
+        folder.unlink()
+    (case_dir / "power" / "ss_hot").rmdir()
+    table = {label: value for label, value, _, _ in
+             collect("unused", "ss_hot", spec=case_dir, partial=True)}
+    assert table["Largest supply power"] is None
+    assert table["IIP3, setting 4"] is not None
+    with pytest.raises(MeasurementError, match="power"):
+        collect("unused", "ss_hot", spec=case_dir)
+    lines = format_table([("ss_hot", collect("unused", "ss_hot", spec=case_dir, partial=True))],
+                         "extracted core").splitlines()
+    assert any(line.startswith("Largest supply power") and "not run" in line for line in lines)
+
+
+def test_partial_still_fails_on_missing_figure(case_dir):
+    write_runs(case_dir, "tt", skip="step_err_db")
+    with pytest.raises(MeasurementError, match="step_err_db"):
+        collect("unused", "tt", spec=case_dir, partial=True)
