@@ -1,15 +1,19 @@
 # ==============================================================================
-# Makefile  coaxpga benches, tests and sign-off
+# Makefile  coaxpga layout, benches, tests and sign-off
 # ==============================================================================
 
-PYTHON3 ?= python3
-VENV    := .venv
-CONFIG  := signoff/coaxpga.toml
-BENCHES := tran ac noise twotone power stab modes headroom
+PYTHON3   ?= python3
+VENV      := .venv
+CONFIG    := signoff/coaxpga.toml
+CORE      := signoff/core.toml
+BENCHES   := tran ac noise twotone power stab bias_stab modes headroom
+CORNERS   := tt,ss_hot,ff_cold,ss_cold,ss_cold_bcs,ss_hot_bcs,tt_hot_lv_bcs
+CROSSINGS := ss_cold_lv,ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_wcs
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all results check test signoff pending clean
+.PHONY: all results check test layout signoff pending crossings noise-shares clean
 
 all: results
 
@@ -19,26 +23,52 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# ---- Every bench at the typical corner ---------------------------------------
-# A missed row still leaves its figures, so the loop goes on and the table is printed.
-# The table fails on any figure that a bench did not print, and make check gives the verdict.
-results: $(VENV)/.installed
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || true; done
+# ---- Core layout -------------------------------------------------------------
+# The script also redraws doc/core_layout.png.
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py cells/gain_stage.spice cells/attenuator.spice
+	$(KLAYOUT) -r layout/core.py
+
+# ---- Every bench at every corner ---------------------------------------------
+# A missed row still leaves its figures, so the table is printed anyway; it fails
+# on any figure that a bench did not print, and make check gives the verdict.
+results: $(VENV)/.installed layout
+	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/results
 	@echo
-	@$(VENV)/bin/python -m measurement.results --build build/signoff --corner tt
+	@$(VENV)/bin/python -m measurement.results --spec build/results/spec --corner $(CORNERS) \
+	    --view "extracted core"
 
 # ---- Test command ------------------------------------------------------------
-check: test signoff pending
+check: test layout signoff pending
 
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: $(VENV)/.installed
-	signoff run $(CONFIG)
+signoff: $(VENV)/.installed layout
+	@status=0; \
+	signoff run $(CORE) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "Extracted capacitance on the core's nets (fF):"; \
+	$(VENV)/bin/python -m measurement.wiring build/signoff/core/netlists/core.spice || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# ---- Outside CI --------------------------------------------------------------
+# Each bench once at the crossings of the specification's ranges.
+crossings: $(VENV)/.installed layout
+	-signoff sim sim/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@echo
+	@$(VENV)/bin/python -m measurement.results --spec build/crossings/spec --corner $(CROSSINGS) \
+	    --view "extracted core"
+
+# Noise shares device by device, which need the core's schematic.
+noise-shares: $(VENV)/.installed
+	signoff sim sim/schematic.toml noise_shares --corner tt --schematic
+
 clean:
 	rm -rf build
+
