@@ -7,10 +7,14 @@ coaxpga design review
 =========================
 
 The plan was reviewed before any design work by reviewers who had only the specification, its
-limits and the plan. The changes made while building the first circuit were reviewed again in
-the same way. Each finding is kept below with its failing case, its severity, the fix as built
-or the reason for none, and the test or run that covers it. Figures come from the schematic in
-the sign-off run of ``make check`` at tt unless another corner is named.
+limits and the plan. The changes made while building the first circuit, and later the bias that
+tracks the rsil load, were reviewed again in the same way. Each finding is kept below with its
+failing case, its severity, the fix as built or the reason for none, and the test or run that
+covers it. In sections 1 and 2 the figures come from the schematic of the first circuit, in the
+sign-off run of ``make check`` at tt unless another corner is named. In sections 3 to 5 they come
+from the sign-off run of ``make check`` on the present circuit, with the core extracted from its
+layout, unless the schematic is named. Sign-off prints such rows as met "on the schematic"
+because the other blocks stay schematic; the core's netlist in that run is the Magic extraction.
 
 1. Review of the plan
 =====================
@@ -149,3 +153,153 @@ reviewer's hand estimates.
      - minor
      - None: the modes bench includes the effect, and the RFIN tail dominates.
      - Bench modes: 1.39 us at ss_cold.
+
+3. Review of the first circuit
+==============================
+
+The first circuit was run again at crossings of the specification's ranges and under mismatch.
+Its findings and their fixes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 31 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run, figure
+   * - L1
+     - Slow transistors at 1.08 V and -20 C with bcs passives gave 6.29 dB of top gain at
+       2.5 GHz (ac) and 6.71 dB in the power-up transient.
+     - serious
+     - The gain-stage current follows R_ppd/R_sil in all four settings (section 5), the crossing
+       is the corner ss_cold_bcs, M1 is 360 um at the same current, C_AB is 6 pF and RL 60 um.
+     - Row gain_top_2g5: 7.79 dB at ss_cold_bcs, 7.47 dB at tt_hot_lv_bcs (lowest). Row
+       function: 8.35 dB at ss_cold_bcs.
+   * - L2
+     - Top-gain mismatch sigma near 0.28 dB. One of ten samples at ff_cold gave 6.98 dB.
+     - serious
+     - The IREF mirrors left the gain-stage path, and the M1 replica is two instances. Sigma is
+       0.20 dB on the extracted core.
+     - Row gain_top_2g5_mismatch, ten samples at tt_hot_lv_bcs, the lowest corner: 7.10 to
+       7.67 dB.
+   * - L3
+     - S11 kept 0.48 dB of margin on the schematic, before the core's wiring.
+     - serious
+     - The ladder floats in settings 1 and 2 (ground switch S6, S7), and the feedback branch
+       opens in settings 2 to 4 (switch S_F). The extracted core carries 90 fF on RFIN and
+       102 fF on X, which joins RFIN in setting 2.
+     - Row s11 on the extracted core: -8.43 dB at ss_cold, setting 2. ``make check`` prints the
+       extracted capacitance of RFIN, X, D, G3, VO and the taps.
+   * - L4
+     - Probes of devices inside the drawn core fail on the extracted netlist.
+     - minor
+     - The headroom bench reads the core's Vds from nets (D is a labelled port) and Vdsat from
+       the replicas in the bias block. The noise shares run in ``make noise-shares`` on the
+       schematic.
+     - Bench headroom on the extracted core at every corner.
+   * - L5
+     - A tracking current alone gave 7.34 dB with -46 mV of headroom at ss_cold_bcs.
+     - serious
+     - Budget in section 4. Second levers: M1 widened at the same current, C_AB doubled, RL
+       longer, and a quarter of the reference resistor in rsil.
+     - Section 4. Smallest margin at ss_cold_bcs 36 mV (M1, from D and its replica).
+   * - L6
+     - The new bias closes loops, and no bench showed them stable.
+     - serious
+     - Both bias loops have a phase-margin row. No cell is self-biased: the OTA tails come from
+       resistors and the reference voltage is set by IREF on the pin.
+     - Row bias_loops: 70.0 deg at ff_cold, the smallest of both loops in four settings at seven
+       corners.
+
+4. Budget at the slow cold corner
+=================================
+
+The budget of finding L5 is given below for ss_cold_bcs and for tt_hot_lv_bcs, where the review
+of section 5 found the top gain lowest. The schematic figure is the core without wire loads
+(``signoff sim --schematic``), the extraction loss is the difference to the sign-off run, and
+sigma comes from its ten samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Item
+     - ss_cold_bcs
+     - tt_hot_lv_bcs
+   * - Schematic top gain at 2.5 GHz
+     - 7.95 dB
+     - 7.74 dB
+   * - 1.6 sigma of mismatch (sigma 0.20 dB, extracted)
+     - 0.32 dB
+     - 0.32 dB
+   * - Extraction loss
+     - 0.16 dB
+     - 0.27 dB
+   * - Left over 7 dB
+     - 0.47 dB
+     - 0.15 dB
+   * - Smallest saturation margin
+     - 36 mV (M1)
+     - 47 mV
+
+5. Review of the tracking bias
+==============================
+
+The bias change was reviewed before it was built, on prototype netlists with estimated wire
+loads. The reviewer ran the benches at the sign-off corners and at crossings, with 10 to 60
+mismatch samples. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 31 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - B1
+     - The top gain is lowest hot with bcs passives, not at ss_cold_bcs: 7.60 dB at ss_hot_bcs
+       and 7.39 dB at tt_hot_lv_bcs, so the budget fell below 7 dB there. The drop on RL
+       follows rppd, which is low, while gm/Id falls when hot.
+     - serious
+     - ss_hot_bcs and tt_hot_lv_bcs are corners of the sign-off configuration. A third of the
+       reference resistor is rsil (1 um x 177 um), which raises the current when hot, and RL
+       is 60 um.
+     - Row gain_top_2g5: 7.68 dB at ss_hot_bcs, 7.47 dB at tt_hot_lv_bcs. Budget in section 4.
+   * - B2
+     - Step error 1.56 dB in one of ten samples at ss_cold. The locked mismatch row runs its
+       samples at tt alone.
+     - serious
+     - C_c grew to 15 units, so step 1 to 2 is 6.49 dB at tt and 7.00 dB at ss_cold. A row of
+       the project's own runs ten samples at every corner.
+     - Row step_mismatch_corners: 1.38 dB at ss_hot (sample 2), the largest of 70 samples.
+   * - B3
+     - Tracking-loop phase margin 35.5 deg at ff_cold, setting 2, from 4.4 pF of PMOS gates
+       at PT.
+     - serious
+     - OTA tails of 40 kohm and 4 pF on each OTA output.
+     - Row bias_loops: 70.0 deg at ff_cold; 70.6 deg at the crossing ff_cold_wcs.
+   * - B4
+     - The VB1 replica cascode MR3A enters triode fast and hot: -52.6 mV at ff, 1.08 V, 85 C.
+     - moderate
+     - None built. The low-voltage cascode leaves Vgs1 - vdss1 - vdss3 for M1 and MR3A, and a
+       lower drain level would take M1's own margin at ss_cold_bcs. M1's current moves 0.3%.
+     - Crossings ff_hot_lv (-40 mV) and ff_hot_wcs (-76 mV), recorded in the crossings. Row
+       headroom is listed as unmet.
+   * - B5
+     - The bias copies are simple PMOS mirrors, where the block list names a cascode mirror.
+       MP2 gives 7% less than its ratio at tt.
+     - minor
+     - Kept, because MP2 has under 30 mV of margin at 1.08 V. The cascode is on the NMOS side,
+       where the M1 replica sits under the M3 replica. The ratio error is fixed and inside the
+       step rows.
+     - Rows step and step_mismatch_corners.
+
+The reviewer found no fault in the start-up of both loops (supply ramps of 1 ns, 100 ns and
+20 us at cold and hot corners, and IREF arriving 1 us after VDD), in the active-feedback loop
+with the new bias (63 deg or more over 14 corners), in the IREF pin's compliance (0.31 to
+0.39 V on the pin), in the ladder ground switch under the legal and the illegal codes, and in
+the CPU time of a whole sign-off run.

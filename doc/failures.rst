@@ -6,9 +6,10 @@
 coaxpga design failures
 ======================
 
-Each failure below was met on the schematic while the first circuit was sized at the typical
-corner, or at the corners that the sign-off configuration runs. Every figure comes from ngspice
-on the schematic with estimated wire loads, from the run named beside it.
+Each failure below was met while the circuit was sized, first on the schematic with estimated
+wire loads and later with the core drawn and extracted. Every figure comes from ngspice through
+``signoff sim`` at the corner named beside it, and says whether the core was schematic or
+extracted.
 
 1. Circuit
 ==========
@@ -60,6 +61,55 @@ The failures of the circuit are listed in the table below, with their cause and 
      - The buffer sink carried 6.9 mA for 6 mA (operating point, tt).
      - The 10 um fingers of the sink run at a lower threshold than the 4 um reference.
      - The buffer sink is 210 um and the feedback sink 50 um.
+   * - 8
+     - The first tracking loop held V(ST) 85 mV above the reference at ff_cold, and the
+       gain-stage current ran 24% high (schematic).
+     - The OTA's PMOS input pair cannot drive its output above its own tail node, while the
+       PMOS it drove needed a gate near VDD - 0.42 V at 1.32 V.
+     - The OTA drives an NMOS common-source device into a PMOS diode, and the copies hang
+       on that diode, so the OTA output sits near one Vgs above VSS.
+   * - 9
+     - The reference voltage, made by mirroring IREF into an rppd, was 10% low at ss_cold_bcs
+       and 15% high at ff_cold (schematic).
+     - The NMOS and PMOS copies of IREF saw drain voltages that move with VDD.
+     - IREF flows into the reference resistor directly, so the IREF pin is the reference
+       voltage, and a second loop makes the sinks' current from it.
+   * - 10
+     - Top gain at 2.5 GHz had a mismatch sigma of 0.31 dB at ss_cold_bcs (schematic, ten
+       samples).
+     - The 4 um x 0.5 um IREF diode and its copy took 0.18 dB of it, and the single M1 replica
+       0.12 dB. The kit draws the 2 nm channel-length mismatch once per instance, whatever
+       its width.
+     - The reference mirrors left the gain-stage path (failure 9), and the M1 replica is two
+       10 um instances. Sigma fell to 0.17 dB.
+   * - 11
+     - The tracking loop had 36 deg of phase margin at ff_cold (schematic, bias_stab).
+     - The 4.4 pF of PMOS gates on PT form a pole near 110 MHz, with the loop crossing at
+       63 MHz.
+     - The OTA tails are 40 kohm and each OTA output carries 4 pF. The smallest margin is
+       70 deg.
+   * - 12
+     - MR3A, the cascode of the VB1 replica, went 50 to 70 mV into triode at ff, 85 C
+       (schematic crossings).
+     - V_D follows the reference voltage, which is high with wcs passives, while Vgs of M1 is
+       low when fast and hot. The low-voltage cascode leaves Vgs1 - vdss1 - vdss3 for both
+       devices.
+     - None. M1's current moves 0.3%. The case is recorded with the crossings.
+   * - 13
+     - With the core extracted, S11 in setting 2 rose from -9.49 to -8.10 dB (ss_cold), NF from
+       4.68 to 4.90 dB and top gain at 2.5 GHz fell from 7.41 to 7.16 dB (tt_hot_lv_bcs).
+     - The extracted netlist simulates M1 finger by finger, with more gate capacitance, and the
+       array's wiring adds 99 fF on RFIN and 96 fF on X, which joins RFIN in setting 2.
+     - The feedback branch gets a series switch that opens in settings 2 to 4, RL grows from
+       57 um to 60 um, and a larger share of rsil in the reference raises the current when
+       hot. S11 is -8.43 dB and top gain 7.47 dB there.
+   * - 14
+     - The extracted ladder moved step 2 to 3 to 7.3 dB at ff_cold, and step 1 to 2 reached
+       7.16 dB at ss_cold (extracted).
+     - The tap and X wiring loads the ladder, and G3's wiring lowers k1. Step 1 to 2 also
+       grows at slow corners, where S4 at a 1.08 V gate has a higher on-resistance.
+     - The ladder was recounted to 9, 7, 8 and 15 units. A 450 um S4 flattened step 1 to 2
+       by 0.1 dB but cost 0.15 dB of top gain, and was not kept.
 
 2. Bench and tool traps
 =======================
@@ -87,13 +137,25 @@ The traps below were met in the benches, each with its cause and fix.
      - The headroom deck read empty device parameters.
      - In a foreach loop, $device[vds] selects a list element of the variable.
      - The deck builds the parameter path as a string, "@n.xdut.{$device}[vds]".
+   * - 4
+     - The bias loop bench chose the wrong probe for each loop.
+     - In a control block, ``if $loop eq reference`` compares with a vector named reference.
+     - The loop runs over numbers and sets the names from them.
+   * - 5
+     - The headroom bench found no node xcore.xstage.d on the extracted core.
+     - The extracted netlist is flat, and the net is named xstage_d there.
+     - D is a port of the core, labelled in the layout, so the bench reads v(xdut.d).
+   * - 6
+     - The core's own step row ran its samples at tt alone.
+     - A row with samples runs them at tt unless it names its corners.
+     - The row names tt, ss_hot and ff_cold.
 
 3. Rows still missed
 ====================
 
 The saturation margin of the headroom bench (at least 100 mV, a row of the project's own) is
-still missed. The attempts so far are listed in the table below, with the margins of the
-headroom bench on the schematic.
+still missed. The attempts so far are listed in the table below. Attempts 1 to 3 were made on
+the first circuit's schematic, attempt 4 on the present circuit with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +177,15 @@ headroom bench on the schematic.
      - Buffer sink at ss_hot from 4 mV to 86 mV or more. M3 keeps 54 mV at ss_hot, where VO
        falls to 0.52 V.
 
-The best figure is 75 mV at tt (the M3 replica of the VB1 stack) and -37 mV at ss_hot. The
-remaining fix is the gain-stage current that tracks rsil (review finding F1), which holds the
-drop on RL, and so VO, over the corners.
+   * - 4
+     - Gain-stage current that tracks rsil, PMOS copies 13 um a finger in weak inversion, and the
+       drain level D set by an rsil resistor from the tracked current.
+     - Every margin is positive at the seven corners of the sign-off run, the smallest 5.7 mV
+       at ss_hot and 28 mV at ss_cold (MP2 under VB3). At ff, 85 C the VB1 replica cascode
+       MR3A reaches -40 mV (1.08 V) and -76 mV (1.32 V, wcs).
+
+The best figure is 5.7 mV at ss_hot, from the sign-off run of ``make check``. At 1.08 V the
+M3 replica diode and the drain level put VB3 near 0.9 V, which leaves the PMOS copy under it
+about 0.2 V, and fast and hot the low-voltage cascode leaves Vgs1 - vdss1 - vdss3 for two
+devices. A 100 mV margin on every device would take a cascode gate that does not come from a
+replica stack fed from VDD.
