@@ -40,6 +40,7 @@ let f_sb1 = added*(onoise_n.xdut.xcore.xstage.xsb1.nsg13_lv_nmos[last]^2 + onois
 let f_rb3 = added*onoise_n.xdut.xcore.xstage.xrb3.nr1[last]^2/total
 let f_m2 = added*onoise_n.xdut.xmatch.xm2.nsg13_lv_nmos[last]^2/total
 let f_rf = added*onoise_n.xdut.xmatch.xrf.nr1[last]^2/total
+let f_sf = added*onoise_n.xdut.xmatch.xsf.nsg13_lv_nmos[last]^2/total
 let f_sink = added*onoise_n.xdut.xmatch.xms.nsg13_lv_nmos[last]^2/total
 let f_rg2 = added*onoise_n.xdut.xmatch.xrg2.nr1[last]^2/total
 let f_mb = added*onoise_n.xdut.xbuffer.xmb.nsg13_lv_nmos[last]^2/total
@@ -55,6 +56,7 @@ echo "share_sb1 = $&f_sb1"
 echo "share_rb3 = $&f_rb3"
 echo "share_m2 = $&f_m2"
 echo "share_rf = $&f_rf"
+echo "share_sf = $&f_sf"
 echo "share_sink = $&f_sink"
 echo "share_rg2 = $&f_rg2"
 echo "share_mb = $&f_mb"
