@@ -50,14 +50,14 @@ def bench_figures(folder):
     return figures
 
 
-def run_folder(build, spec, bench, corner, config="coaxpga"):
+def run_folder(build, spec, bench, corner):
     # signoff sim keeps each bench in a folder of its own, signoff run keeps them all in one
     if spec:
         return Path(spec) / bench / corner
-    return Path(build) / f"{config}.sim.{bench}" / "spec" / bench / corner
+    return Path(build) / f"coaxpga.sim.{bench}" / "spec" / bench / corner
 
 
-def collect(build, corner, spec=None, config="coaxpga", partial=False):
+def collect(build, corner, spec=None, partial=False):
     """Rows of (label, value, unit, bench). With partial, a bench that has no run folder at
     the corner gives None, because a sign-off run skips the rows of fewer corners there; a
     bench that ran and printed no figure is always an error."""
@@ -65,7 +65,7 @@ def collect(build, corner, spec=None, config="coaxpga", partial=False):
     cache = {}
     for label, bench, figure, unit in ROWS:
         if bench not in cache:
-            folder = run_folder(build, spec, bench, corner, config)
+            folder = run_folder(build, spec, bench, corner)
             skipped = partial and not folder.is_dir()
             cache[bench] = folder, None if skipped else bench_figures(folder)
         folder, figures = cache[bench]
@@ -96,7 +96,6 @@ def main(argv=None):
     command = parser("results", "print the table of bench figures")
     command.add_argument("--build", default="build/signoff", help="signoff's build folder")
     command.add_argument("--spec", help="one folder holding BENCH/CORNER for every bench (signoff run)")
-    command.add_argument("--config", default="coaxpga", help="name of the configuration run")
     command.add_argument("--corner", default="tt", help="one corner, or several separated by commas")
     command.add_argument("--partial", action="store_true",
                          help="mark a bench that has no run folder at a corner as not run")
@@ -105,8 +104,7 @@ def main(argv=None):
     try:
         options = command.parse_args(argv)
         corners = [corner for corner in options.corner.split(",") if corner]
-        tables = [(corner, collect(options.build, corner, options.spec, options.config,
-                                   options.partial))
+        tables = [(corner, collect(options.build, corner, options.spec, options.partial))
                   for corner in corners]
         print(format_table(tables, options.view))
     except MeasurementError as error:

@@ -10,7 +10,6 @@ from . import MeasurementError
 from .cli import parser
 
 NETS      = ("RFIN", "VO", "D", "G3", "xatt_x", "xatt_tap2", "xatt_tap3", "xatt_bot")
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$")
 SUFFIX    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
