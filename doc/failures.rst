@@ -149,6 +149,12 @@ The traps below were met in the benches, each with its cause and fix.
      - The core's own step row ran its samples at tt alone.
      - A row with samples runs them at tt unless it names its corners.
      - The row names tt, ss_hot and ff_cold.
+   * - 7
+     - The first table over corners kept the figures of the last corner alone.
+     - ``signoff sim`` empties its output folder on every call, and the loop called it once a
+       bench and corner.
+     - ``make`` and ``make crossings`` call it once with every bench and corner, into a folder
+       of their own.
 
 3. Rows still missed
 ====================
