@@ -13,7 +13,7 @@ KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all results check test layout signoff pending crossings noise-shares clean
+.PHONY: all results check test model-test layout signoff pending crossings noise-shares datasheet clean
 
 all: results
 
@@ -40,10 +40,16 @@ results: $(VENV)/.installed layout
 	    --view "extracted core"
 
 # ---- Test command ------------------------------------------------------------
-check: test layout signoff pending
+check: test model-test layout signoff pending
 
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q tests
+
+# The model's own testbench stops with an error on any failed check.
+model-test: model/coaxpga.sv model/tb_coaxpga.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/tb_coaxpga.vvp model/coaxpga.sv model/tb_coaxpga.sv
+	vvp -n build/model/tb_coaxpga.vvp
 
 signoff: $(VENV)/.installed layout
 	@status=0; \

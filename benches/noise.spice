@@ -23,6 +23,9 @@ setplot noise1
 let source = 4*1.380649e-23*290*50
 let factor = 1 + inoise_spectrum^2/source
 let nf = 10*log10(factor)
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt nf
 let nf_max_db = vecmax(nf)
 echo "nf_max_db = $&nf_max_db"
 let last = length(frequency) - 1

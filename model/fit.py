@@ -1,0 +1,315 @@
+# =============================================================================
+# fit.py  Model bench: fit at the corner, run the model, compare
+# =============================================================================
+"""Run as a command bench of signoff from the project root:
+
+    python3 -m model.fit
+
+Three ngspice decks run in $SIGNOFF_DIR on the cells of $SIGNOFF_NETLIST: the fit
+(AC at 0.3 and 2.5 GHz and .noise in each setting), the two-tone transients of the
+cubic terms, and the transistors' top gain at 1.5 GHz, which the fit never sees.
+The fitted model then runs in Icarus for its gains at 1.5 GHz and for the NPR.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measurement import MeasurementError, db20
+from measurement.table import read_table
+from measurement.waveform import resample, tone_phasor
+
+from . import fitting
+
+SETTINGS = (1, 2, 3, 4)
+CODES    = {1: (1, 0, 0, 0, 0), 2: (0, 1, 1, 0, 0), 3: (0, 1, 0, 1, 0), 4: (0, 1, 0, 0, 1)}
+PINS     = ("vchg", "vcatt", "vct1", "vct2", "vct3")
+
+FIT_LOW, FIT_HIGH, HELD_OUT = 0.3e9, 2.5e9, 1.5e9
+POINTS = 11                          # 0.3 to 2.5 GHz in 0.22 GHz steps, 1.5 GHz is not among them
+
+TONE1, TONE2 = 1.50e9, 1.55e9
+TONE_DBM     = {1: -21.0, 2: -18.0, 3: -15.0, 4: -15.0}     # available power per tone
+TWOTONE_STOP, TWOTONE_WINDOW = 60e-9, 20e-9
+
+STEP_S        = 10e-12
+GAIN_LEVEL_V  = 0.01
+GAIN_SETTLE   = 4000
+GAIN_WINDOW   = 2000
+CARRIERS      = 256
+NPR_WINDOW_S  = 5.12e-6
+NPR_SAMPLES   = 512000
+NPR_LEAD      = 5000
+NPR_TOTAL_DBM = -10.0
+NPR_SETTING   = 4
+SEED          = 1
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                        r"unable to open|no such command|too (few|many) parameters", re.I | re.M)
+MODEL_DIR = Path(__file__).resolve().parent
+
+
+class BenchError(Exception):
+    """A simulation that failed or left no usable data."""
+
+
+# ---- Decks ------------------------------------------------------------------
+
+def top_level(root):
+    """The coaxpga subcircuit without the includes of its blocks, which the netlist holds."""
+    text = (root / "cells" / "coaxpga.spice").read_text()
+    return "\n".join(line for line in text.splitlines()
+                     if not line.lower().startswith(".include"))
+
+
+def code_lines(setting):
+    return [f"alter {pin} dc={value}" for pin, value in zip(PINS, CODES[setting])]
+
+
+def deck(title, root, sources, control):
+    return "\n".join([
+        f"* {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        top_level(root),
+        f".include {root / 'benches' / 'fixture.spice'}",
+        "",
+        "Vdd   vdd  0 {vdd}",
+        *(f"{pin:<5} {pin[1:]:<4} 0 0" for pin in PINS),
+        *sources,
+        "",
+        "Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def fit_deck(root):
+    control = []
+    for setting in SETTINGS:
+        control += code_lines(setting)
+        control += [f"ac lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
+                    f"wrdata fit_gain{setting}.txt v(port) v(load)",
+                    f"noise v(load) vs lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
+                    "setplot previous",
+                    f"wrdata fit_noise{setting}.txt onoise_spectrum"]
+    return deck("coaxpga model fit: gain, pole and noise in the four settings", root,
+                ["Vs src 0 0 ac 1"], control)
+
+
+def tone_amplitude(dbm):
+    # open-circuit peak of a 50 ohm source with this available power
+    return math.sqrt(8.0 * fitting.PORT_OHMS * 1e-3 * 10.0 ** (dbm / 10.0))
+
+
+def twotone_deck(root):
+    control = []
+    for setting in SETTINGS:
+        amplitude = tone_amplitude(TONE_DBM[setting])
+        control += code_lines(setting)
+        control += [f"alter @vs1[sin] = [ 0 {amplitude:.6g} {TONE1:g} ]",
+                    f"alter @vs2[sin] = [ 0 {amplitude:.6g} {TONE2:g} ]",
+                    f"tran 4p {TWOTONE_STOP:g} {TWOTONE_STOP - TWOTONE_WINDOW - 1e-9:g} 4p",
+                    f"wrdata fit_twotone{setting}.txt v(port) v(load)"]
+    return deck("coaxpga model fit: two tones in the four settings", root,
+                [f"Vs1 tone 0   0 sin(0 0.1 {TONE1:g})",
+                 f"Vs2 src  tone 0 sin(0 0.1 {TONE2:g})",
+                 ".options method=gear reltol=1e-4"], control)
+
+
+def check_deck(root):
+    control = code_lines(1) + [f"ac lin 1 {HELD_OUT:g} {HELD_OUT:g}",
+                               "wrdata check_ac.txt v(port) v(load)"]
+    return deck("coaxpga top gain at 1.5 GHz, transistors", root, ["Vs src 0 0 ac 1"], control)
+
+
+# ---- Running ----------------------------------------------------------------
+
+def run(command, log, folder, what):
+    with open(folder / log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = (folder / log).read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{what} exited with {result.returncode}; see {folder / log}")
+    return text
+
+
+def ngspice(folder, name, text, outputs):
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.spice").write_text(text)
+    log = run(["ngspice", "-b", f"{name}.spice"], f"{name}.log", folder, f"ngspice {name}")
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise BenchError(f"ngspice {name}: {errors[0][:160]}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise BenchError(f"ngspice {name} wrote no {', '.join(missing)}")
+
+
+# ---- Fit --------------------------------------------------------------------
+
+def magnitudes(table):
+    port = table.column("v(port)", complex_values=True)
+    load = table.column("v(load)", complex_values=True)
+    return np.abs(load) / np.abs(port)
+
+
+def fit_setting(folder, setting):
+    # gain and pole from the ends of the band
+    gains = read_table(folder / f"fit_gain{setting}.txt", scale="frequency")
+    grid = np.linspace(FIT_LOW, FIT_HIGH, POINTS)
+    if len(gains.scale) != POINTS or not np.allclose(gains.scale, grid, rtol=1e-6):
+        raise BenchError(f"fit_gain{setting}.txt does not hold the {POINTS} points of the fit")
+    gain = magnitudes(gains)
+    linear, pole = fitting.gain_and_pole((FIT_LOW, gain[0]), (FIT_HIGH, gain[-1]))
+
+    # input noise over the band
+    noise = read_table(folder / f"fit_noise{setting}.txt", scale="frequency")
+    if len(noise.scale) != POINTS or not np.allclose(noise.scale, grid, rtol=1e-6):
+        raise BenchError(f"fit_noise{setting}.txt does not hold the {POINTS} points of the fit")
+    density = fitting.input_noise(noise.column("onoise_spectrum", complex_values=False), gain)
+
+    # cubic from the two tones
+
+    table = read_table(folder / f"fit_twotone{setting}.txt", scale="time")
+    port = table.column("v(port)", complex_values=False)
+    load = table.column("v(load)", complex_values=False)
+    end = table.scale[-1]
+    upper = 2.0 * TONE2 - TONE1
+    step, (port, load) = resample(table, (port, load), end - TWOTONE_WINDOW, end, upper)
+    tones = [tone_phasor(port, step, frequency) for frequency in (TONE1, TONE2)]
+    outputs = [tone_phasor(load, step, frequency)
+               for frequency in (TONE1, TONE2, 2.0 * TONE1 - TONE2, upper)]
+    amplitude = 0.5 * (abs(tones[0]) + abs(tones[1]))
+    cubic = fitting.cubic_from_tones(*outputs, amplitude)
+
+    return {"gain_db": 20.0 * math.log10(linear), "pole_hz": pole,
+            "cubic": cubic, "noise": density}
+
+
+# ---- Model runs ---------------------------------------------------------------
+
+def parameters(fits):
+    lines = ["// Written by model/fit.py at the corner of the run"]
+    for setting, fit in fits.items():
+        lines += [f"defparam dut.GAIN{setting}_DB = {fit['gain_db']:.9g};",
+                  f"defparam dut.POLE{setting}_HZ = {fit['pole_hz']:.9g};",
+                  f"defparam dut.CUBIC{setting}   = {fit['cubic']:.9g};",
+                  f"defparam dut.NOISE{setting}   = {fit['noise']:.9g};"]
+    lines.append(f"defparam dut.SEED = {SEED};")
+    return "\n".join(lines) + "\n"
+
+
+def code_number(setting):
+    return int("".join(map(str, CODES[setting])), 2)
+
+
+def write_stimulus(path, codes, samples):
+    np.savetxt(path, np.column_stack([codes, samples]), fmt=["%d", "%.9e"])
+
+
+def play(folder, name, codes, samples):
+    write_stimulus(folder / f"{name}_in.txt", codes, samples)
+    (folder / f"{name}_out.txt").unlink(missing_ok=True)
+    run(["vvp", "-n", "model.vvp", f"+in={name}_in.txt", f"+out={name}_out.txt"],
+        f"{name}.log", folder, f"model run {name}")
+    output = np.loadtxt(folder / f"{name}_out.txt", ndmin=1)
+    if output.shape != (len(samples),):
+        raise BenchError(f"model run {name} gave {output.size} of {len(samples)} samples")
+    return output
+
+
+def model_gains(folder):
+    block = GAIN_SETTLE + GAIN_WINDOW
+    time = STEP_S * np.arange(block * len(SETTINGS))
+    samples = GAIN_LEVEL_V * np.cos(2.0 * np.pi * HELD_OUT * time)
+    codes = np.repeat([code_number(setting) for setting in SETTINGS], block)
+    output = play(folder, "gain", codes, samples)
+
+    gains = {}
+    for index, setting in enumerate(SETTINGS):
+        window = slice(index * block + GAIN_SETTLE, (index + 1) * block)
+        ratio = (tone_phasor(output[window], STEP_S, HELD_OUT)
+                 / tone_phasor(samples[window], STEP_S, HELD_OUT))
+        gains[setting] = float(db20(ratio, f"model gain in setting {setting}"))
+    return gains
+
+
+def model_npr(folder):
+    center = round(HELD_OUT * NPR_WINDOW_S)
+    bins, loaded = fitting.carrier_bins(CARRIERS, center, CARRIERS // 2)
+    frame = fitting.multitone(loaded, NPR_WINDOW_S, NPR_SAMPLES, NPR_TOTAL_DBM, SEED)
+    samples = np.concatenate([frame[-NPR_LEAD:], frame])     # the frame repeats, so the lead-in is its tail
+    codes = np.full(len(samples), code_number(NPR_SETTING))
+    output = play(folder, "npr", codes, samples)
+    return fitting.npr_db(output[NPR_LEAD:], loaded, bins[CARRIERS // 2])
+
+
+# ---- Bench ------------------------------------------------------------------
+
+def bench(root, folder):
+    ngspice(folder, "fit", fit_deck(root),
+            [f"fit_{kind}{setting}.txt" for kind in ("gain", "noise") for setting in SETTINGS])
+    ngspice(folder, "twotone", twotone_deck(root), [f"fit_twotone{s}.txt" for s in SETTINGS])
+    ngspice(folder, "check", check_deck(root), ["check_ac.txt"])
+
+    fits = {setting: fit_setting(folder, setting) for setting in SETTINGS}
+    transistors = float(20.0 * np.log10(magnitudes(read_table(folder / "check_ac.txt",
+                                                              scale="frequency"))[0]))
+
+    (folder / "fitted.svh").write_text(parameters(fits))
+    (folder / "model.vvp").unlink(missing_ok=True)
+    run(["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp",
+         str(MODEL_DIR / "coaxpga.sv"), str(MODEL_DIR / "play.sv")],
+        "iverilog.log", folder, "iverilog")
+    gains = model_gains(folder)
+    npr = model_npr(folder)
+
+    figures = {"gain_err_db": abs(gains[1] - transistors),
+               "npr_db": npr,
+               "model_gain1_1g5_db": gains[1],
+               "transistor_gain1_1g5_db": transistors}
+    for setting in SETTINGS[:-1]:
+        figures[f"model_step{setting}{setting + 1}_db"] = gains[setting] - gains[setting + 1]
+    figures["model_step_err_db"] = max(abs(gains[s] - gains[s + 1] - 6.0) for s in SETTINGS[:-1])
+    for setting, fit in fits.items():
+        figures[f"fit_gain{setting}_db"] = fit["gain_db"]
+        figures[f"fit_pole{setting}_ghz"] = fit["pole_hz"] / 1e9
+        figures[f"fit_iip3_{setting}_dbm"] = fitting.intercept_dbm(fit["cubic"])
+        figures[f"fit_noise{setting}_nv"] = fit["noise"] * 1e9
+    return figures
+
+
+def main():
+    root = Path.cwd()
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set; run as a command bench of signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        figures = bench(root, folder)
+    except (BenchError, MeasurementError, OSError, ValueError) as error:
+        print(f"model.fit: error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model.fit: error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
