@@ -13,7 +13,7 @@ KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all results check test model-test layout signoff pending crossings noise-shares datasheet clean
+.PHONY: all results check test model-test layout signoff pending crossings noise-shares characterize datasheet clean
 
 all: results
 
@@ -74,6 +74,16 @@ crossings: $(VENV)/.installed layout
 # Noise shares device by device, which need the core's schematic.
 noise-shares: $(VENV)/.installed
 	signoff sim sim/schematic.toml noise_shares --corner tt --schematic
+
+# Supply current, gain and S11 at all 32 codes, and P1dB in settings 1 and 4.
+characterize: $(VENV)/.installed layout
+	signoff sim sim/datasheet.toml codes compression --corner tt,ss_hot,ff_cold --samples 0 -j 2 \
+	    --out build/characterize
+
+# Datasheet plots and tables, from the sign-off run of make check and from
+# make characterize; both must have run first.
+datasheet: $(VENV)/.installed
+	$(VENV)/bin/python doc/figures.py
 
 clean:
 	rm -rf build

@@ -52,8 +52,11 @@ The findings of the plan review are listed in the table below.
    * - R4
      - A model fitted at 0.3 GHz with one pole reads the output high-pass as gain loss.
      - moderate
-     - Not built yet: the model comes in a later step.
-     - Row model_agree, listed in signoff/pending.
+     - The output high-pass (100 ohm into 20 pF) is an equation of its own in the model, and
+       gain and pole are fitted at 0.3 and 2.5 GHz with 1.5 GHz held out.
+     - Row model_agree, model bench: worst 0.38 dB at ff_cold. At tt the top setting falls by
+       0.42 dB from 0.7 to 0.3 GHz against 0.24 dB from the high-pass alone, and the fit reads
+       the rest as gain. The cause of the extra fall was not traced.
    * - R5
      - With a 50 ohm port the loop gain stays below 1, so the stability row is met by
        construction.

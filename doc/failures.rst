@@ -156,6 +156,36 @@ The traps below were met in the benches, each with its cause and fix.
      - ``make`` and ``make crossings`` call it once with every bench and corner, into a folder
        of their own.
 
+   * - 8
+     - The fit deck found one frequency in ``ac lin 2 0.3g 2.5g``.
+     - This ngspice gives a single point for a linear sweep of two points.
+     - The fit runs one sweep of 11 points from 0.3 to 2.5 GHz (1.5 GHz is not among them) and
+       takes its ends for the gain and pole, and all 11 points for the noise.
+   * - 9
+     - The fit deck found no plot noise1 after the second ``noise``.
+     - Every AC and noise run adds plots, so the spectrum plot of a later setting has another
+       number.
+     - ``setplot previous`` after each ``noise`` selects its spectrum.
+   * - 10
+     - The planted fault of the model bench was not counted as caught: at tt_hot_lv_bcs the fit
+       stopped with "the two third-order products disagree in sign".
+     - With M1 at 60% of its current the two products are small, and memory in the circuit
+       turns them apart by more than 90 degrees.
+     - The cubic term takes its size from both products and its sign from their sum, which a
+       pytest case with turned products holds.
+   * - 11
+     - The first model fault tried (the two replica switches under VB3 swapped) cut the gain of
+       every setting by 20 dB, and the second (S4 replica at 2 um) left the top setting rising
+       with frequency at ss_hot, where one pole cannot be fitted.
+     - Both faults break the amplifier rather than move a step, so the fit stops with an error
+       and signoff does not count the row as failed.
+     - The planted fault is the PMOS copy for the M1 replica pasted from the tracking PMOS,
+       which lowers step 1 to 2 by 2.6 to 2.8 dB at tt, ss_hot and ff_cold and keeps one pole.
+   * - 12
+     - ``signoff run --only faults`` removed the sign-off run that the datasheet is drawn from.
+     - Every ``signoff run`` empties build/signoff/NAME first, with --only too.
+     - ``make datasheet`` is run after a whole ``make check``.
+
 3. Rows still missed
 ====================
 

@@ -65,7 +65,9 @@ def cubic_from_tones(first, second, lower, upper, amplitude):
 
     first and second are the phasors of the tones, lower and upper those of the
     products at 2 f1 - f2 and 2 f2 - f1, and amplitude is the peak of each tone at the
-    input. The sign comes from the phase of each product against the tones.
+    input. The size is the mean of both products. The sign comes from their phase
+    against the tones, taken over both, because memory in the circuit turns the two
+    products apart.
     """
     _finite([first, second, lower, upper, amplitude], "two-tone input")
     if amplitude <= 0.0 or first == 0.0 or second == 0.0:
@@ -73,17 +75,13 @@ def cubic_from_tones(first, second, lower, upper, amplitude):
 
     # With q = (3/4) c A^2, each tone comes out as g A (1 + 3 q) and each product as
     # g A q, so r = Y_L Y_2 / Y_1^2 = q / (1 + 3 q), and the same with the tones swapped.
-    estimates = []
-    for product, near, far in ((lower, first, second), (upper, second, first)):
-        ratio = product * far / (near * near)
-        r = abs(ratio) if ratio.real >= 0.0 else -abs(ratio)
-        if 3.0 * r >= 1.0:
-            raise MeasurementError("the third-order products are as large as the tones")
-        q = r / (1.0 - 3.0 * r)
-        estimates.append(q * 4.0 / (3.0 * amplitude * amplitude))
-    if estimates[0] * estimates[1] < 0.0:
-        raise MeasurementError("the two third-order products disagree in sign")
-    return 0.5 * (estimates[0] + estimates[1])
+    ratios = [lower * second / (first * first), upper * first / (second * second)]
+    size = 0.5 * (abs(ratios[0]) + abs(ratios[1]))
+    r = size if (ratios[0] + ratios[1]).real >= 0.0 else -size
+    if 3.0 * r >= 1.0:
+        raise MeasurementError("the third-order products are as large as the tones")
+    q = r / (1.0 - 3.0 * r)
+    return q * 4.0 / (3.0 * amplitude * amplitude)
 
 
 def intercept_dbm(cubic):

@@ -86,7 +86,16 @@ def test_cubic_garbled():
     with pytest.raises(MeasurementError):
         fitting.cubic_from_tones(phasors[0], phasors[1], complex("nan"), phasors[3], 0.05)
     with pytest.raises(MeasurementError):
-        fitting.cubic_from_tones(phasors[0], phasors[1], phasors[2], -phasors[3], 0.05)
+        fitting.cubic_from_tones(phasors[0], phasors[1], 10 * phasors[0], phasors[3], 0.05)
+
+
+def test_cubic_sign_from_both_products():
+    # memory turns the lower product by +60 and the upper by -100 degrees
+    lower, upper = two_tone_phasors(2.0, -0.5, 0.05)[2:]
+    first, second = two_tone_phasors(2.0, -0.5, 0.05)[:2]
+    turned = (lower * np.exp(1j * np.pi / 3), upper * np.exp(-1j * np.pi * 100 / 180))
+    cubic = fitting.cubic_from_tones(first, second, *turned, 0.05)
+    assert cubic == pytest.approx(-0.5, rel=1e-3)
 
 
 def test_intercept_of_known_cubic():

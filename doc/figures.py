@@ -1,0 +1,403 @@
+# =============================================================================
+# figures.py  Datasheet plots and tables from a sign-off run
+# =============================================================================
+"""Run by make datasheet from the project root, after make check and make characterize:
+
+    python3 doc/figures.py
+
+Reads build/signoff/coaxpga (the last sign-off run) and build/characterize, and
+writes doc/figures/*.png and the tables in doc/tables/. Any missing run folder,
+data file or figure stops the script with an error.
+"""
+
+import datetime
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measurement import MeasurementError  # noqa: E402
+from measurement.ac import setting_curves, summarize  # noqa: E402
+from measurement.settle import block_gains  # noqa: E402
+from measurement.table import read_table  # noqa: E402
+from measurement.waveform import resample  # noqa: E402
+from model import fit, fitting  # noqa: E402
+
+SIGNOFF      = ROOT / "build" / "signoff" / "coaxpga"
+CORE_SIGNOFF = ROOT / "build" / "signoff" / "core"
+CHARACTERIZE = ROOT / "build" / "characterize"
+FIGURES      = ROOT / "doc" / "figures"
+TABLES       = ROOT / "doc" / "tables"
+GENERATOR    = "doc/figures.py"
+
+CORNERS   = ("tt", "ss_hot", "ff_cold", "ss_cold", "ss_cold_bcs", "ss_hot_bcs", "tt_hot_lv_bcs")
+EXTREMES  = ("ss_hot", "ff_cold")
+SETTINGS  = (1, 2, 3, 4)
+FIGURE    = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+LOGS      = ("run.log", "post.log", "command.log")
+SIZE      = (6.4, 3.6)
+STYLES    = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
+COLORS    = {1: "tab:blue", 2: "tab:orange", 3: "tab:green", 4: "tab:red"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ---- Run folders --------------------------------------------------------------
+
+def run_name(folder):
+    report = folder / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: no sign-off report; run make check first")
+    stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
+    return f"sign-off run of {stamp:%Y-%m-%d %H:%M} UTC"
+
+
+def bench_folder(spec, bench, corner):
+    folder = spec / bench / corner
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such run folder")
+    return folder
+
+
+def figures(spec, bench, corner):
+    """Every 'name = number' line that a bench printed at one corner."""
+    folder = bench_folder(spec, bench, corner)
+    found = {}
+    for name in LOGS:
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise DatasheetError(f"{folder}: no figures in {', '.join(LOGS)}")
+    return found
+
+
+def figure(spec, bench, corner, name):
+    values = figures(spec, bench, corner)
+    if name not in values:
+        raise DatasheetError(f"{bench} at {corner} printed no {name}")
+    return values[name]
+
+
+def limits():
+    rows = []
+    for path in (ROOT / "signoff" / "coaxpga.limits.toml", ROOT / "signoff" / "coaxpga.toml"):
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    return rows
+
+
+def footer(figure_handle, run, source):
+    figure_handle.text(0.01, 0.01, f"{run}, {source}; drawn by {GENERATOR}", fontsize=6,
+                       color="0.4")
+
+
+def save(figure_handle, name, run):
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    figure_handle.savefig(FIGURES / name, dpi=100,
+                          metadata={"Software": GENERATOR, "Comment": run})
+    plt.close(figure_handle)
+
+
+# ---- Plots ----------------------------------------------------------------------
+
+def plot_gain_s11(spec, run):
+    handle, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in ("tt", *EXTREMES):
+        folder = bench_folder(spec, "ac", corner)
+        for setting in SETTINGS:
+            table = read_table(folder / f"ac{setting}.txt", scale="frequency")
+            gain, s11 = setting_curves(table)
+            label = f"setting {setting}" if corner == "tt" else None
+            gain_axis.plot(table.scale / 1e9, gain, STYLES[corner], color=COLORS[setting],
+                           label=label)
+            s11_axis.plot(table.scale / 1e9, s11, STYLES[corner], color=COLORS[setting])
+    for axis, title in ((gain_axis, "gain (dB)"), (s11_axis, "S11 (dB)")):
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(alpha=0.3)
+    s11_axis.axhline(-8, color="0.5", lw=0.8)
+    gain_axis.legend(fontsize=6, loc="lower left")
+    s11_axis.text(0.3, -7.6, "tt solid, ss_hot dashed, ff_cold dotted", fontsize=6)
+    handle.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(handle, run, "extracted core")
+    save(handle, "gain_s11.png", run)
+
+
+def plot_nf(spec, run):
+    handle, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = read_table(bench_folder(spec, "noise", corner) / "noise.txt", scale="frequency")
+        axis.plot(table.scale / 1e9, table.column("nf", complex_values=False), label=corner)
+    axis.axhline(5, color="0.5", lw=0.8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("NF (dB), setting 1")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    handle.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(handle, run, "extracted core")
+    save(handle, "nf.png", run)
+
+
+def plot_twotone(spec, run):
+    table = read_table(bench_folder(spec, "twotone", "tt") / "twotone.txt", scale="time")
+    load = table.column("v(load)", complex_values=False)
+    end = table.scale[-1]
+    step, (load,) = resample(table, (load,), end - 20e-9, end, 1.6e9)
+    spectrum = np.abs(np.fft.rfft(load)) * 2.0 / len(load)
+    frequency = np.fft.rfftfreq(len(load), step)
+    band = (frequency > 1.3e9) & (frequency < 1.75e9)
+    with np.errstate(divide="ignore"):
+        level = 10.0 * np.log10(spectrum[band] ** 2 / 2.0 / fitting.LOAD_OHMS / 1e-3)
+    handle, axis = plt.subplots(figsize=SIZE)
+    axis.vlines(frequency[band] / 1e9, -160, level, color="tab:blue")
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("power at the load (dBm)")
+    axis.set_title("setting 4, two tones of -15 dBm at 1.50 and 1.55 GHz, tt", fontsize=9)
+    axis.grid(alpha=0.3)
+    handle.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(handle, run, "extracted core")
+    save(handle, "twotone.png", run)
+
+
+def plot_settling(spec, run):
+    table = read_table(bench_folder(spec, "modes", "tt") / "modes.txt", scale="time")
+    ends, gains = block_gains(table, 1.5e9, 3)
+    handle, axis = plt.subplots(figsize=SIZE)
+    axis.plot(ends * 1e6, gains, lw=0.8)
+    for change in (0.3, 2.3):
+        axis.axvline(change, color="0.5", lw=0.8)
+    axis.set_ylim(-20, 15)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("gain at 1.5 GHz (dB)")
+    axis.set_title("code changes from setting 2 to 1 at 0.3 us and back at 2.3 us, tt", fontsize=9)
+    axis.grid(alpha=0.3)
+    handle.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(handle, run, "extracted core")
+    save(handle, "settling.png", run)
+
+
+def plot_npr(spec, run):
+    folder = bench_folder(spec, "model", "tt")
+    output = np.loadtxt(folder / "npr_out.txt")[fit.NPR_LEAD:]
+    if len(output) != fit.NPR_SAMPLES:
+        raise DatasheetError(f"{folder}: npr_out.txt holds {len(output)} window samples")
+    spectrum = np.abs(np.fft.rfft(output)) * 2.0 / len(output)
+    center = round(fit.HELD_OUT * fit.NPR_WINDOW_S)
+    bins = np.arange(center - 200, center + 200)
+    with np.errstate(divide="ignore"):
+        level = 10.0 * np.log10(spectrum[bins] ** 2 / 2.0 / fitting.LOAD_OHMS / 1e-3)
+    frequency = bins / fit.NPR_WINDOW_S
+    npr = figure(spec, "model", "tt", "npr_db")
+    handle, axis = plt.subplots(figsize=SIZE)
+    axis.plot(frequency / 1e9, level, lw=0.6)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("power per bin at the load (dBm)")
+    axis.set_title(f"256 carriers, -10 dBm total, setting 4, tt: NPR {npr:.1f} dB", fontsize=9)
+    axis.grid(alpha=0.3)
+    handle.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(handle, run, "model fitted at tt")
+    save(handle, "npr.png", run)
+
+
+# ---- Tables ---------------------------------------------------------------------
+
+def table(caption, header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [caption, "", rule, "  ".join(f"{cell:<{w}}" for cell, w in zip(header, widths)), rule]
+    lines += ["  ".join(f"{str(cell):<{w}}" for cell, w in zip(row, widths)) for row in rows]
+    return lines + [rule, "", ""]
+
+
+def number(value, digits=2):
+    return f"{value:.{digits}f}"
+
+
+def spread(values, digits=2):
+    values = list(values)
+    return number(min(values), digits), number(max(values), digits)
+
+
+def characteristics(spec, run):
+    rows = []
+    for row in limits():
+        if "samples" in row:
+            continue
+        bench, name = row["figure"].split(".")
+        corners = row.get("corners", CORNERS)
+        values = [figure(spec, bench, corner, name) for corner in corners]
+        if "min" in row and "max" in row:
+            limit = f"{row['min']:g} to {row['max']:g}"
+        elif "min" in row:
+            limit = f"at least {row['min']:g}"
+        else:
+            limit = f"at most {row['max']:g}"
+        if row.get("stretch"):
+            limit += " (stretch)"
+        typical = number(figure(spec, bench, "tt", name)) if "tt" in corners else "-"
+        low, high = spread(values)
+        source = "model" if bench == "model" else "extracted core"
+        rows.append((row["name"], limit, low, typical, high, row.get("unit", ""), source))
+    return table(f"Every row is given below from the {run}, over its seven corners (min and max) "
+                 "and at tt (typ). The rows with mismatch samples are in the mismatch section.",
+                 ("row", "limit", "min", "typ", "max", "unit", "source"), rows)
+
+
+def per_setting(spec, run, characterisation):
+    codes, corners, characterisation_run = characterisation
+    rows = []
+    for setting in SETTINGS:
+        code = {1: 16, 2: 12, 3: 10, 4: 9}[setting]
+        current = [figure(codes, "codes", c, f"idd_c{code:02d}_ma") for c in corners]
+        gain = [figure(spec, "ac", c, f"gain{setting}_1g5_db") for c in CORNERS]
+        flatness = []
+        for corner in CORNERS:
+            curve, _ = setting_curves(read_table(bench_folder(spec, "ac", corner)
+                                                 / f"ac{setting}.txt", scale="frequency"))
+            flatness.append(float(np.ptp(curve)))
+        rows.append((setting, *spread(gain), number(gain[0]), *spread(flatness),
+                     number(flatness[0]), *spread(current),
+                     number(current[corners.index("tt")])))
+    header = ("setting", "gain min", "gain max", "gain typ", "flat min", "flat max", "flat typ",
+              "IDD min", "IDD max", "IDD typ")
+    return table(f"The gain at 1.5 GHz (dB) and the flatness over 0.3 to 2.5 GHz (dB, largest "
+                 f"minus smallest gain) of each setting are given below from the {run}, over "
+                 f"its seven corners and at tt. The supply current (mA) comes from the "
+                 f"{characterisation_run}, over {', '.join(corners)}.", header, rows)
+
+
+def mismatch(spec, run):
+    rows = []
+    for corner in CORNERS:
+        samples = sorted((spec / "ac").glob(f"{corner}_sample_*"))
+        if not samples:
+            continue
+        results = [summarize([read_table(folder / f"ac{s}.txt", scale="frequency")
+                              for s in SETTINGS]) for folder in samples]
+        sigma = {name: float(np.std([r[name] for r in results], ddof=1))
+                 for name in ("gain1_1g5_db", "gain1_2g5_db", "step12_db", "step23_db",
+                              "step34_db")}
+        worst = max(r["step_err_db"] for r in results)
+        rows.append((corner, len(samples), *(number(sigma[n], 3) for n in sigma), number(worst)))
+    if not rows:
+        raise DatasheetError(f"{spec / 'ac'}: no mismatch samples")
+
+    # the core alone, from its own configuration
+    values = CORE_SIGNOFF / "spec" / "values.csv"
+    if not values.is_file():
+        raise DatasheetError(f"{values}: no sign-off run of the core")
+    units = [float(line.split(",")[2]) for line in values.read_text().splitlines()[1:]
+             if line.startswith("step_units,")]
+    if not units:
+        raise DatasheetError(f"{values}: no step_units values")
+    header = ("corner", "samples", "top 1.5G", "top 2.5G", "step 1-2", "step 2-3", "step 3-4",
+              "worst step err")
+    return table(f"Standard deviation (dB) of the top gain and of each step under mismatch, and "
+                 f"the largest step error of any sample (dB), from the {run}. The ladder steps "
+                 f"of the core alone reach {max(units):.2f} dB at most over {len(units)} samples "
+                 "in its own sign-off run (signoff/core.toml).", header, rows)
+
+
+def model_parameters(spec, run):
+    rows = []
+    for setting in SETTINGS:
+        values = {key: [figure(spec, "model", c, f"fit_{key.format(s=setting)}") for c in CORNERS]
+                  for key in ("gain{s}_db", "pole{s}_ghz", "iip3_{s}_dbm", "noise{s}_nv")}
+        cells = []
+        for key, series in values.items():
+            cells += [number(series[0]), "{} to {}".format(*spread(series))]
+        rows.append((setting, *cells))
+    header = ("setting", "gain typ", "gain range", "pole typ", "pole range", "IIP3 typ",
+              "IIP3 range", "noise typ", "noise range")
+    return table(f"Model parameters fitted at each corner of the {run}: gain (dB), pole (GHz), "
+                 "the intercept of the cubic term (dBm) and the input noise density at the port "
+                 "(nV/sqrt(Hz)).", header, rows)
+
+
+def characterisation_run(run_folder):
+    spec = run_folder / "spec"
+    if not spec.is_dir():
+        raise DatasheetError(f"{spec}: no characterisation run; run make characterize first")
+    stamp = datetime.datetime.fromtimestamp(spec.stat().st_mtime, datetime.timezone.utc)
+    run = f"characterisation run (make characterize) of {stamp:%Y-%m-%d %H:%M} UTC"
+    corners = sorted(path.name for path in (spec / "codes").iterdir() if path.is_dir())
+    if "tt" not in corners:
+        raise DatasheetError(f"{spec / 'codes'}: no run at tt")
+    return spec, corners, run
+
+
+def characterized(characterisation):
+    spec, corners, run = characterisation
+
+    rows = []
+    for setting in (1, 4):
+        values = [figure(spec, "compression", c, f"ip1db_{setting}_dbm") for c in corners]
+        rows.append((setting, *(number(v, 1) for v in values)))
+    compression = table(f"The input 1 dB compression point (dBm, available power at the port, "
+                        f"1.5 GHz) is given below, from the {run}.", ("setting", *corners), rows)
+
+    rows = []
+    for code in range(32):
+        currents = [number(figure(spec, "codes", c, f"idd_c{code:02d}_ma")) for c in corners]
+        gain = figure(spec, "codes", "tt", f"gain_c{code:02d}_db")
+        s11 = figure(spec, "codes", "tt", f"s11_c{code:02d}_db")
+        legal = {16: "1", 12: "2", 10: "3", 9: "4"}.get(code, "-")
+        rows.append((format(code, "05b"), legal, number(gain, 1), number(s11, 1), *currents))
+    codes = table(f"Every code of HG, ATT, T1, T2 and T3 (bits in that order) is listed below with "
+                  f"its gain and S11 at 1.5 GHz at tt and its supply current (mA) at each corner, "
+                  f"from the {run}.",
+                  ("code", "setting", "gain dB", "S11 dB", *(f"IDD {c}" for c in corners)), rows)
+    return compression, codes
+
+
+def write_table(name, lines, run):
+    TABLES.mkdir(parents=True, exist_ok=True)
+    header = [f".. Generated by {GENERATOR} from the {run}; run make datasheet to redraw.", ""]
+    (TABLES / name).write_text("\n".join(header + lines).rstrip() + "\n")
+
+
+def main():
+    try:
+        spec = SIGNOFF / "spec"
+        run = run_name(SIGNOFF)
+        plot_gain_s11(spec, run)
+        plot_nf(spec, run)
+        plot_twotone(spec, run)
+        plot_settling(spec, run)
+        plot_npr(spec, run)
+
+        write_table("characteristics.rst", characteristics(spec, run), run)
+        characterisation = characterisation_run(CHARACTERIZE)
+        write_table("settings.rst", per_setting(spec, run, characterisation),
+                    f"{run} and the {characterisation[2]}")
+        write_table("mismatch.rst", mismatch(spec, run), run)
+        write_table("model.rst", model_parameters(spec, run), run)
+        compression, codes = characterized(characterisation)
+        write_table("compression.rst", compression, characterisation[2])
+        write_table("codes.rst", codes, characterisation[2])
+    except (DatasheetError, MeasurementError, OSError, ValueError, KeyError) as error:
+        print(f"figures: error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    print(f"wrote the tables in {TABLES.relative_to(ROOT)} and {len(list(FIGURES.glob('*.png')))} plots "
+          f"in {FIGURES.relative_to(ROOT)} from the {run}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -57,14 +57,22 @@ extraction.
 | Smallest phase margin, bias loops | 74.5 deg | 70.0 deg (ff_cold) | at least 45 deg | bias_stab |
 | Settling after a change of setting | 0.96 us | 1.41 us (ss_cold) | at most 1.5 us | modes |
 | Smallest saturation margin | 76 mV | 5.7 mV (ss_hot) | at least 100 mV | headroom |
+| Model against transistors, top gain at 1.5 GHz | 0.24 dB | 0.38 dB (ff_cold) | at most 0.5 dB | model (model) |
+| Largest step error of the model at 1.5 GHz | 0.64 dB | 0.90 dB (ff_cold) | at most 1.5 dB | model (model) |
+| NPR, setting 4, 256 carriers, -10 dBm | 60.2 dB | 57.0 dB (ss_hot) | at least 35 dB (stretch) | model (model) |
 
-Every row is met except the project's own saturation-margin row and the model's agreement, which
-has no model yet. Both are listed in signoff/pending with the datasheet, the model's NPR and the
-model's planted fault. The core alone (`signoff run signoff/core.toml`) shows zero DRC errors, an
-LVS match, and a largest step error of 1.38 dB over ten samples at each of tt, ss_hot and
-ff_cold. Both planted faults are caught: a feedback-sink enable tied to HG fails the S11 row,
-and a ladder unit drawn on the wrong tap fails LVS. The crossings outside CI are recorded in
-doc/crossings.rst and the review findings in doc/design_review.rst.
+Every row is met except the project's own saturation-margin row, which stays in signoff/pending
+with its best figure. The last three rows come from the real-number model, fitted at each corner
+from the transistors of the same run; the others come from the transistors. The core alone
+(`signoff run signoff/core.toml`) shows zero DRC errors, an LVS match, and a largest step error
+of 1.38 dB over ten samples at each of tt, ss_hot and ff_cold. The three planted faults are
+caught: a feedback-sink enable tied to HG fails the S11 row, a PMOS copy for the M1 replica
+pasted from the tracking PMOS fails the model's step row, and a ladder unit drawn on the wrong
+tap fails LVS. The crossings outside CI are recorded in doc/crossings.rst, the review findings
+in doc/design_review.rst, and the full characteristics, curves and model in doc/datasheet.rst.
+
+The gain setting is a set of static pins that drive switch gates, so the block has no logic.
+There is no logic testbench, Icarus reset test or OpenROAD flow for that reason.
 
 ## 2 Layout
 
@@ -81,11 +89,14 @@ The commands are listed below.
 
 | Command | What it does |
 |---|---|
-| `make check` | The test command: pytest on the measurement package, the core layout, `signoff run` on signoff/core.toml and signoff/coaxpga.toml, the extracted capacitance on the core's nets, then the open items of signoff/pending. |
+| `make check` | The test command: pytest on the measurement and model code, the model's Icarus testbench, the core layout, `signoff run` on signoff/core.toml and signoff/coaxpga.toml, the extracted capacitance on the core's nets, then the open items of signoff/pending. |
 | `make` | Draws the core, runs every bench at the seven corners through `signoff sim`, and prints the table of results. |
 | `make layout` | Writes build/gds/core.gds and redraws doc/core_layout.png. |
 | `make crossings` | Runs every bench once at the crossings in sim/crossings.toml, outside CI. |
 | `make noise-shares` | Prints each device's share of the noise factor at tt, on the core's schematic. |
+| `make model-test` | Runs the model's self-checking testbench in Icarus Verilog. |
+| `make characterize` | Runs the benches of sim/datasheet.toml (supply current, gain and S11 at all 32 codes, input P1dB) at tt, ss_hot and ff_cold, outside CI. |
+| `make datasheet` | Draws doc/figures/*.png and writes doc/tables/*.rst from the sign-off run of `make check` and from `make characterize`. |
 
 `.ci/run` installs the Debian packages it needs, calls `make check`, prints both sign-off verdicts
 and signoff/pending, and closes with a line `N passed, N failed` that counts the pytest cases and
@@ -101,6 +112,7 @@ The project needs the tools below.
 | ngspice (45) | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit under PDK_ROOT | sg13_lv, rsil, rppd, cap_cmim, the wire-load capacitor cparasitic, and the KLayout PCells |
 | KLayout | layout/core.py, run with `klayout -zz` |
+| Icarus Verilog (iverilog, vvp) | the model's testbench and the model runs of the model bench |
 | `signoff` | the project's sign-off, with DRC in KLayout and extraction and LVS in Magic and Netgen. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | Python 3 with venv | numpy, scipy, scikit-rf, matplotlib and pytest, installed by `make` into .venv |
 
@@ -113,8 +125,9 @@ The files are laid out as listed below.
 | cells/ | one subcircuit a file: gain_stage, attenuator, core, match, reference, bias, buffer and the top level coaxpga |
 | layout/ | core.py, the layout of the core |
 | benches/ | the ngspice decks, one a bench, and the shared port, load and gain-pin fixture |
-| sim/ | configurations and decks run outside CI: the crossings and the noise shares |
-| measurement/ | the post scripts: tone gain, IIP3, S11 and steps, loop gain by Tian's method, settling, wiring capacitance, the results table |
-| tests/ | pytest cases for the measurement package, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| sim/ | configurations and decks run outside CI: the crossings, the noise shares and the datasheet's characterisation |
+| measurement/ | the post scripts: tone gain, IIP3, S11 and steps, loop gain by Tian's method, settling, compression, wiring capacitance, the results table |
+| model/ | coaxpga.sv, the real-number model, with its testbench, the sample-file player and fit.py, the model bench, with the fit numerics in fitting.py |
+| tests/ | pytest cases for the measurement and model code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits and the list of open items |
-| doc/ | the design review, the design failures, the crossings and the layout picture |
+| doc/ | the datasheet with its plots (doc/figures/) and tables (doc/tables/), drawn by doc/figures.py, the design review, the design failures, the crossings and the layout picture |
