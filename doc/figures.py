@@ -106,6 +106,17 @@ def footer(figure_handle, run, source):
                        color="0.4")
 
 
+def finish(handle, axis, labels, title, run, source, name):
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    if title:
+        axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    handle.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(handle, run, source)
+    save(handle, name, run)
+
+
 def save(figure_handle, name, run):
     FIGURES.mkdir(parents=True, exist_ok=True)
     figure_handle.savefig(FIGURES / name, dpi=100,
@@ -144,13 +155,9 @@ def plot_nf(spec, run):
         table = read_table(bench_folder(spec, "noise", corner) / "noise.txt", scale="frequency")
         axis.plot(table.scale / 1e9, table.column("nf", complex_values=False), label=corner)
     axis.axhline(5, color="0.5", lw=0.8)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("NF (dB), setting 1")
-    axis.grid(alpha=0.3)
     axis.legend(fontsize=6, ncol=2)
-    handle.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(handle, run, "extracted core")
-    save(handle, "nf.png", run)
+    finish(handle, axis, ("frequency (GHz)", "NF (dB), setting 1"), None, run, "extracted core",
+           "nf.png")
 
 
 def plot_twotone(spec, run):
@@ -166,13 +173,9 @@ def plot_twotone(spec, run):
     handle, axis = plt.subplots(figsize=SIZE)
     axis.vlines(frequency[band] / 1e9, -160, level, color="tab:blue")
     axis.set_ylim(-140, 0)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("power at the load (dBm)")
-    axis.set_title("setting 4, two tones of -15 dBm at 1.50 and 1.55 GHz, tt", fontsize=9)
-    axis.grid(alpha=0.3)
-    handle.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(handle, run, "extracted core")
-    save(handle, "twotone.png", run)
+    finish(handle, axis, ("frequency (GHz)", "power at the load (dBm)"),
+           "setting 4, two tones of -15 dBm at 1.50 and 1.55 GHz, tt", run, "extracted core",
+           "twotone.png")
 
 
 def plot_settling(spec, run):
@@ -183,13 +186,9 @@ def plot_settling(spec, run):
     for change in (0.3, 2.3):
         axis.axvline(change, color="0.5", lw=0.8)
     axis.set_ylim(-20, 15)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("gain at 1.5 GHz (dB)")
-    axis.set_title("code changes from setting 2 to 1 at 0.3 us and back at 2.3 us, tt", fontsize=9)
-    axis.grid(alpha=0.3)
-    handle.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(handle, run, "extracted core")
-    save(handle, "settling.png", run)
+    finish(handle, axis, ("time (us)", "gain at 1.5 GHz (dB)"),
+           "code changes from setting 2 to 1 at 0.3 us and back at 2.3 us, tt", run,
+           "extracted core", "settling.png")
 
 
 def plot_npr(spec, run):
@@ -206,13 +205,9 @@ def plot_npr(spec, run):
     npr = figure(spec, "model", "tt", "npr_db")
     handle, axis = plt.subplots(figsize=SIZE)
     axis.plot(frequency / 1e9, level, lw=0.6)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("power per bin at the load (dBm)")
-    axis.set_title(f"256 carriers, -10 dBm total, setting 4, tt: NPR {npr:.1f} dB", fontsize=9)
-    axis.grid(alpha=0.3)
-    handle.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(handle, run, "model fitted at tt")
-    save(handle, "npr.png", run)
+    finish(handle, axis, ("frequency (GHz)", "power per bin at the load (dBm)"),
+           f"256 carriers, -10 dBm total, setting 4, tt: NPR {npr:.1f} dB", run,
+           "model fitted at tt", "npr.png")
 
 
 # ---- Tables ---------------------------------------------------------------------

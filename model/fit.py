@@ -6,9 +6,10 @@
     python3 -m model.fit
 
 Three ngspice decks run in $SIGNOFF_DIR on the cells of $SIGNOFF_NETLIST: the fit
-(AC at 0.3 and 2.5 GHz and .noise in each setting), the two-tone transients of the
-cubic terms, and the transistors' top gain at 1.5 GHz, which the fit never sees.
-The fitted model then runs in Icarus for its gains at 1.5 GHz and for the NPR.
+(AC and .noise from 0.3 to 2.5 GHz in each setting, with gain and pole taken from the
+ends of the band), the two-tone transients of the cubic terms, and the transistors'
+top gain at 1.5 GHz, which the fit never sees. The fitted model then runs in Icarus
+for its gains at 1.5 GHz and for the NPR.
 """
 
 import math
@@ -271,7 +272,7 @@ def bench(root, folder):
 
     (folder / "fitted.svh").write_text(parameters(fits))
     (folder / "model.vvp").unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp",
+    run(["iverilog", "-g2012", "-I", str(folder), f"-Pplay.STEP_S={STEP_S!r}", "-o", "model.vvp",
          str(MODEL_DIR / "coaxpga.sv"), str(MODEL_DIR / "play.sv")],
         "iverilog.log", folder, "iverilog")
     gains = model_gains(folder)
