@@ -81,8 +81,8 @@ characterize: $(VENV)/.installed layout
 	    --out build/characterize
 
 # Datasheet plots and tables, from the sign-off run of make check and from
-# make characterize; both must have run first.
-datasheet: $(VENV)/.installed
+# make characterize; both must have run first. The layout picture comes from make layout.
+datasheet: $(VENV)/.installed layout
 	$(VENV)/bin/python doc/figures.py
 
 clean:

@@ -96,12 +96,12 @@ The commands are listed below.
 | `make noise-shares` | Prints each device's share of the noise factor at tt, on the core's schematic. |
 | `make model-test` | Runs the model's self-checking testbench in Icarus Verilog. |
 | `make characterize` | Runs the benches of sim/datasheet.toml (supply current, gain and S11 at all 32 codes, input P1dB) at tt, ss_hot and ff_cold, outside CI. |
-| `make datasheet` | Draws doc/figures/*.png and writes doc/tables/*.rst from the sign-off run of `make check` and from `make characterize`. |
+| `make datasheet` | Draws doc/figures/*.png and writes doc/tables/*.rst from the sign-off run of `make check` and from `make characterize`, and redraws the layout picture through `make layout`. |
 
 `.ci/run` installs the Debian packages it needs, calls `make check`, prints both sign-off verdicts
 and signoff/pending, and closes with a line `N passed, N failed` that counts the pytest cases and
 the two sign-off runs as one more. It fails when either configuration says FAIL or ERROR. On 8
-cores `.ci/run` took 6 min 37 s on a clean clone with an empty HOME, 397 s of it in `make check`.
+cores `.ci/run` took 14 min 18 s on a clean clone with an empty HOME, 857 s of it in `make check`.
 
 ## 4 Tools
 
