@@ -11,8 +11,7 @@ data file or figure stops the script with an error.
 """
 
 import datetime
-import math
-import re
+import functools
 import sys
 import tomllib
 from pathlib import Path
@@ -28,6 +27,7 @@ sys.path.insert(0, str(ROOT))
 
 from measurement import MeasurementError  # noqa: E402
 from measurement.ac import setting_curves, summarize  # noqa: E402
+from measurement.results import bench_figures  # noqa: E402
 from measurement.settle import block_gains  # noqa: E402
 from measurement.table import read_table  # noqa: E402
 from measurement.waveform import resample  # noqa: E402
@@ -43,8 +43,6 @@ GENERATOR    = "doc/figures.py"
 CORNERS   = ("tt", "ss_hot", "ff_cold", "ss_cold", "ss_cold_bcs", "ss_hot_bcs", "tt_hot_lv_bcs")
 EXTREMES  = ("ss_hot", "ff_cold")
 SETTINGS  = (1, 2, 3, 4)
-FIGURE    = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
-LOGS      = ("run.log", "post.log", "command.log")
 SIZE      = (6.4, 3.6)
 STYLES    = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
 COLORS    = {1: "tab:blue", 2: "tab:orange", 3: "tab:green", 4: "tab:red"}
@@ -71,19 +69,13 @@ def bench_folder(spec, bench, corner):
     return folder
 
 
+@functools.cache
 def figures(spec, bench, corner):
     """Every 'name = number' line that a bench printed at one corner."""
     folder = bench_folder(spec, bench, corner)
-    found = {}
-    for name in LOGS:
-        path = folder / name
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    found[match.group(1)] = float(match.group(2))
+    found = bench_figures(folder)
     if not found:
-        raise DatasheetError(f"{folder}: no figures in {', '.join(LOGS)}")
+        raise DatasheetError(f"{folder}: no figures in its logs")
     return found
 
 
@@ -258,7 +250,7 @@ def per_setting(spec, run, characterisation):
     codes, corners, characterisation_run = characterisation
     rows = []
     for setting in SETTINGS:
-        code = {1: 16, 2: 12, 3: 10, 4: 9}[setting]
+        code = fit.code_number(setting)
         current = [figure(codes, "codes", c, f"idd_c{code:02d}_ma") for c in corners]
         gain = [figure(spec, "ac", c, f"gain{setting}_1g5_db") for c in CORNERS]
         flatness = []
@@ -352,7 +344,7 @@ def characterized(characterisation):
         currents = [number(figure(spec, "codes", c, f"idd_c{code:02d}_ma")) for c in corners]
         gain = figure(spec, "codes", "tt", f"gain_c{code:02d}_db")
         s11 = figure(spec, "codes", "tt", f"s11_c{code:02d}_db")
-        legal = {16: "1", 12: "2", 10: "3", 9: "4"}.get(code, "-")
+        legal = {fit.code_number(setting): str(setting) for setting in SETTINGS}.get(code, "-")
         rows.append((format(code, "05b"), legal, number(gain, 1), number(s11, 1), *currents))
     codes = table(f"Every code of HG, ATT, T1, T2 and T3 (bits in that order) is listed below with "
                   f"its gain and S11 at 1.5 GHz at tt and its supply current (mA) at each corner, "

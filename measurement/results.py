@@ -2,7 +2,8 @@
 # results.py  Table of the typical-corner bench figures
 # =============================================================================
 """Collects the "name = number" lines that each bench printed in its run folder
-(the deck's run.log and the post script's post.log) and prints the table of results.
+(the deck's run.log, the post script's post.log or a command's command.log) and
+prints the table of results.
 """
 
 import re
@@ -39,7 +40,7 @@ ROWS = [
 
 def bench_figures(folder):
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue
