@@ -21,9 +21,10 @@ from .waveform import resample, tone_phasor
 FILE_NAME = "twotone.txt"
 
 
-def intercept(table, first, second, window, available_power):
-    # v(port) is part of the file format but not used here
-    table.column("v(port)", complex_values=False)
+def phasors(table, first, second, window):
+    """Peak phasors over the last window of data: v(port) at f1 and f2, and v(load) at f1,
+    f2, 2 f1 - f2 and 2 f2 - f1."""
+    port = table.column("v(port)", complex_values=False)
     load = table.column("v(load)", complex_values=False)
 
     if not 0.0 < first < second < 2.0 * first:
@@ -37,10 +38,16 @@ def intercept(table, first, second, window, available_power):
             f"the last {window * 1e9:.6g} ns are needed")
 
     lower, upper = 2.0 * first - second, 2.0 * second - first
-    step, (load,) = resample(table, (load,), end - window, end, upper)
-    levels = [db20(tone_phasor(load, step, frequency),
-                   f"{table.path}: v(load) at {frequency / 1e9:.6g} GHz")
-              for frequency in (first, second, lower, upper)]
+    step, (port, load) = resample(table, (port, load), end - window, end, upper)
+    return ([tone_phasor(port, step, frequency) for frequency in (first, second)],
+            [tone_phasor(load, step, frequency) for frequency in (first, second, lower, upper)])
+
+
+def intercept(table, first, second, window, available_power):
+    _, outputs = phasors(table, first, second, window)
+    frequencies = (first, second, 2.0 * first - second, 2.0 * second - first)
+    levels = [db20(phasor, f"{table.path}: v(load) at {frequency / 1e9:.6g} GHz")
+              for phasor, frequency in zip(outputs, frequencies)]
 
     fundamental = 0.5 * (levels[0] + levels[1])
     product = max(levels[2], levels[3])

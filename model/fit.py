@@ -22,8 +22,10 @@ from pathlib import Path
 import numpy as np
 
 from measurement import MeasurementError, db20
+from measurement.ac import STEP_DB
 from measurement.table import read_table
-from measurement.waveform import resample, tone_phasor
+from measurement.twotone import phasors
+from measurement.waveform import tone_phasor
 
 from . import fitting
 
@@ -167,32 +169,27 @@ def magnitudes(table):
     return np.abs(load) / np.abs(port)
 
 
+def band_table(folder, name):
+    """A table of the fit's sweep, which must hold its points and no others."""
+    table = read_table(folder / name, scale="frequency")
+    grid = np.linspace(FIT_LOW, FIT_HIGH, POINTS)
+    if len(table.scale) != POINTS or not np.allclose(table.scale, grid, rtol=1e-6):
+        raise BenchError(f"{name} does not hold the {POINTS} points of the fit")
+    return table
+
+
 def fit_setting(folder, setting):
     # gain and pole from the ends of the band
-    gains = read_table(folder / f"fit_gain{setting}.txt", scale="frequency")
-    grid = np.linspace(FIT_LOW, FIT_HIGH, POINTS)
-    if len(gains.scale) != POINTS or not np.allclose(gains.scale, grid, rtol=1e-6):
-        raise BenchError(f"fit_gain{setting}.txt does not hold the {POINTS} points of the fit")
-    gain = magnitudes(gains)
+    gain = magnitudes(band_table(folder, f"fit_gain{setting}.txt"))
     linear, pole = fitting.gain_and_pole((FIT_LOW, gain[0]), (FIT_HIGH, gain[-1]))
 
     # input noise over the band
-    noise = read_table(folder / f"fit_noise{setting}.txt", scale="frequency")
-    if len(noise.scale) != POINTS or not np.allclose(noise.scale, grid, rtol=1e-6):
-        raise BenchError(f"fit_noise{setting}.txt does not hold the {POINTS} points of the fit")
+    noise = band_table(folder, f"fit_noise{setting}.txt")
     density = fitting.input_noise(noise.column("onoise_spectrum", complex_values=False), gain)
 
     # cubic from the two tones
-
     table = read_table(folder / f"fit_twotone{setting}.txt", scale="time")
-    port = table.column("v(port)", complex_values=False)
-    load = table.column("v(load)", complex_values=False)
-    end = table.scale[-1]
-    upper = 2.0 * TONE2 - TONE1
-    step, (port, load) = resample(table, (port, load), end - TWOTONE_WINDOW, end, upper)
-    tones = [tone_phasor(port, step, frequency) for frequency in (TONE1, TONE2)]
-    outputs = [tone_phasor(load, step, frequency)
-               for frequency in (TONE1, TONE2, 2.0 * TONE1 - TONE2, upper)]
+    tones, outputs = phasors(table, TONE1, TONE2, TWOTONE_WINDOW)
     amplitude = 0.5 * (abs(tones[0]) + abs(tones[1]))
     cubic = fitting.cubic_from_tones(*outputs, amplitude)
 
@@ -284,7 +281,8 @@ def bench(root, folder):
                "transistor_gain1_1g5_db": transistors}
     for setting in SETTINGS[:-1]:
         figures[f"model_step{setting}{setting + 1}_db"] = gains[setting] - gains[setting + 1]
-    figures["model_step_err_db"] = max(abs(gains[s] - gains[s + 1] - 6.0) for s in SETTINGS[:-1])
+    figures["model_step_err_db"] = max(abs(gains[s] - gains[s + 1] - STEP_DB)
+                                      for s in SETTINGS[:-1])
     for setting, fit in fits.items():
         figures[f"fit_gain{setting}_db"] = fit["gain_db"]
         figures[f"fit_pole{setting}_ghz"] = fit["pole_hz"] / 1e9
