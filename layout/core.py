@@ -4,196 +4,27 @@
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 import os
-import pya
+import sys
 
-# ---- Layers and track plan ---------------------------------------------------
-ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LAYERS = {"Activ":   (1, 0),   "GatPoly": (5, 0),   "Cont":    (6, 0),   "Metal1":  (8, 0),
-          "Metal2":  (10, 0),  "pSD":     (14, 0),  "Via1":    (19, 0),  "Via2":    (29, 0),
-          "Metal3":  (30, 0),  "NWell":   (31, 0),  "MIM":     (36, 0),  "Via3":    (49, 0),
-          "Metal4":  (50, 0),  "Via4":    (66, 0),  "Metal5":  (67, 0),  "TopVia1": (125, 0),
-          "TopMetal1": (126, 0)}
-METAL  = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIA    = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Canvas, centre, um                                  # noqa: E402
 
+# ---- Track plan --------------------------------------------------------------
 # BOT sits next to TAP3, its partner in C_D; on the spines it also shields X from TAP3
 # whenever S6 or S7 grounds it.
 ORDER  = ["RFIN", "TAP2", "TAP3", "BOT", "VSS", "X", "G3"]      # channel tracks, upwards
 SPINES = ["G3", "X", "BOT", "TAP3", "TAP2", "RFIN"]             # Metal4 spines, left to right
 TP, TW = 1.0, 0.3                                               # track pitch and width
 
-
-# ---- Netlists ----------------------------------------------------------------
-def devices(name):
-    """{instance: (nets, model, {parameter: text})} of cells/NAME.spice"""
-    found = {}
-    for line in open(os.path.join(ROOT, "cells", name + ".spice")):
-        words = line.split(";")[0].split()
-        if words and words[0][0] in "Xx":
-            nets = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words if "=" in w)
-            found[words[0].upper()] = (nets[:-1], nets[-1], params)
-    return found
-
-
-def um(text):
-    return float(text.lower().rstrip("u"))
-
-
-NETLIST = {cell: devices(cell) for cell in ("gain_stage", "attenuator")}
-GS, ATT = NETLIST["gain_stage"], NETLIST["attenuator"]
-drawn = set()
-
-
-def part(cell, name):
-    """Device NAME of CELL, counted as drawn"""
-    drawn.add((cell, name))
-    return NETLIST[cell][name]
-
-
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("core")
-
-
-# ---- Drawing helpers ---------------------------------------------------------
-def g(v):
-    """um to dbu on the 5 nm grid"""
-    return int(round(v / 0.005)) * 5
-
-
-def box(layer, x1, y1, x2, y2):
-    corners = g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))
-    top.shapes(ly.layer(*LAYERS[layer])).insert(pya.Box(*corners))
-
-
-def wire(m, x1, y1, x2, y2, w=0.4):
-    """Straight Metal m wire, ends extended by w/2"""
-    h = w / 2
-    box(METAL[m], min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
-
-
-def stack(x, y, lo, hi):
-    """Via stack from Metal lo to Metal hi, padded on each metal"""
-    for m in range(lo, hi):
-        c = 0.21 if m == 5 else 0.095
-        box(VIA[m], x - c, y - c, x + c, y + c)
-    for m in range(lo, hi + 1):
-        p = 0.82 if m == 6 else 0.31 if (m == 5 and hi == 6) else 0.2
-        box(METAL[m], x - p, y - p, x + p, y + p)
-
-
-def label(net, m, x, y):
-    """Port pin and text on Metal m"""
-    n = LAYERS[METAL[m]][0]
-    top.shapes(ly.layer(n, 2)).insert(pya.Box(g(x - 0.1), g(y - 0.1), g(x + 0.1), g(y + 0.1)))
-    top.shapes(ly.layer(n, 2)).insert(pya.Text(net, g(x), g(y)))
-
-
-def place(kind, params, x, y, rot=0, at=None):
-    """Kit PCell with its origin at (x, y), or with the point at(boxes) there.
-    Returns its boxes by layer name, in um."""
-    cell = ly.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
-    found, turn = {}, pya.ICplxTrans(pya.Trans(rot, False, 0, 0))
-    for name, (n, d) in LAYERS.items():
-        it = cell.begin_shapes_rec(ly.layer(n, d))
-        while not it.at_end():
-            if not it.shape().is_text():
-                b = it.shape().bbox().transformed(turn * it.trans())
-                b = tuple(v / 1e3 for v in (b.left, b.bottom, b.right, b.top))
-                found.setdefault(name, set()).add(b)
-            it.next()
-    if at:
-        x, y = x - at(found)[0], y - at(found)[1]
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rot, False, g(x), g(y))))
-    dx, dy = g(x) * 0.001, g(y) * 0.001
-    return {k: sorted((b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in v)
-            for k, v in found.items()}
-
-
-def extent(shapes):
-    """Bounding box of a place() result"""
-    every = [b for v in shapes.values() for b in v]
-    return tuple(f(b[k] for b in every) for k, f in enumerate((min, min, max, max)))
-
-
-def centre(b):
-    return (b[0] + b[2]) / 2, (b[1] + b[3]) / 2
+canvas = Canvas("core", ("gain_stage", "attenuator"))
+GS, ATT = canvas.netlist["gain_stage"], canvas.netlist["attenuator"]
+part, box, wire, stack, label = canvas.part, canvas.box, canvas.wire, canvas.stack, canvas.label
+place, ptap, resistor, join = canvas.place, canvas.ptap, canvas.resistor, canvas.join
+drawn = canvas.drawn
 
 
 def mos(name, x, y, bands, bus=None, cell="gain_stage"):
-    """MOS NAME with its active's lower left at (x, y), gates joined in poly and Metal1 above.
-    Stripes alternate source (parity 0) and drain (1); bands are [(parity, f0, f1)] straps in
-    Metal2 over the fractions f0..f1 of the finger, bus the parity strapped in Metal1 below.
-    pin(x) adds a Metal1 stub on the gate bar for a via stack and returns its centre."""
-    nets, model, p = part(cell, name)
-    kind = "pmos" if "pmos" in model else "nmos"
-    s = place(kind, {"w": p["w"], "l": p["l"], "ng": p["ng"], "model": model}, x, y)
-    act = max(s["Activ"], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    wf = act[3] - act[1]
-    stripes = [b for b in s["Metal1"] if b[3] - b[1] > wf - 0.01]
-    fingers = sorted({(b[0] + b[2]) / 2 for b in s["GatPoly"]})
-    out = {"nets": nets, "act": act, "wf": wf, "ext": extent(s), "bands": []}
-
-    # gate bar
-    box("GatPoly", fingers[0] - 0.15, y + wf + 0.12, fingers[-1] + 0.15, y + wf + 0.52)
-    for xf in fingers:
-        box("Cont", xf - 0.08, y + wf + 0.26, xf + 0.08, y + wf + 0.42)
-    out["gate"] = (fingers[0] - 0.18, y + wf + 0.21, fingers[-1] + 0.18, y + wf + 0.47)
-    box("Metal1", *out["gate"])
-
-    def pin(xp):
-        box("Metal1", xp - 0.2, y + wf + 0.3, xp + 0.2, y + wf + 0.87)
-        return xp, y + wf + 0.67
-    out["pin"] = pin
-
-    # Metal1 bus
-    if bus is not None:
-        mine = stripes[bus::2]
-        for b in mine:
-            box("Metal1", b[0], y - 0.5, b[2], y + 0.2)
-        out["bus"] = (mine[0][0], y - 1.0, mine[-1][2], y - 0.4)
-        box("Metal1", *out["bus"])
-
-    # Metal2 bands
-    for parity, f0, f1 in bands:
-        mine = stripes[parity::2]
-        ya, yb = y + f0 * wf, y + f1 * wf
-        n = max(1, int((yb - ya - 0.3 - 0.19) / 0.5) + 1)
-        y0 = (ya + yb) / 2 - (n - 1) * 0.25
-        for b in mine:
-            xc = (b[0] + b[2]) / 2
-            box("Metal1", xc - 0.105, max(y, ya - 0.1), xc + 0.105, min(y + wf, yb + 0.1))
-            for k in range(n):
-                box("Via1", xc - 0.095, y0 + 0.5 * k - 0.095, xc + 0.095, y0 + 0.5 * k + 0.095)
-        band = ((mine[0][0] + mine[0][2]) / 2 - 0.2, ya, (mine[-1][0] + mine[-1][2]) / 2 + 0.2, yb)
-        box("Metal2", *band)
-        out["bands"].append(band)
-    return out
-
-
-def ptap(x1, x2, y):
-    """ptap1 strip with its active's lower edge at y; returns its Metal1 box"""
-    s = place("ptap1", {"w": "%gu" % round(x2 - x1, 3), "l": "0.78u"}, x1, y)
-    return s["Metal1"][0]
-
-
-def resistor(name, cell, x, y, rot=0):
-    """rsil or rppd with its first end (lowest, or leftmost) centred at (x, y).
-    Returns its two ends (Metal1 boxes) and its extent."""
-    nets, model, p = part(cell, name)
-    first = lambda f: centre(min(f["Metal1"], key=lambda b: (b[1], b[0])))
-    s = place(model, {"w": p["w"], "l": p["l"]}, x, y, rot, at=first)
-    return sorted(s["Metal1"], key=lambda b: (b[1], b[0])), extent(s)
-
-
-def join(bands):
-    """One Metal2 strap over side-by-side bands, within their shared height"""
-    y1, y2 = max(b[1] for b in bands), min(b[3] for b in bands)
-    assert y2 - y1 >= 0.5, "fingers too unequal to share a strap: %s" % bands
-    box("Metal2", min(b[0] for b in bands), y1, max(b[2] for b in bands), y2)
-    return min(b[0] for b in bands), y1, max(b[2] for b in bands), y2
+    return canvas.mos(name, x, y, bands, bus, cell)
 
 
 # ---- Ladder plan -------------------------------------------------------------
@@ -538,18 +369,5 @@ for n in [k for k, v in ATT.items() if v[1] == "rppd"]:
 for n, ys in spine.items():
     box("Metal4", XS[n] - 0.2, min(ys) - 0.2, XS[n] + 0.2, max(ys) + 0.2)
 
-# ---- Completeness ------------------------------------------------------------
-missing = sorted("%s.%s" % d for d in {(c, n) for c in NETLIST for n in NETLIST[c]} - drawn)
-assert not missing, "netlist devices that core.py does not draw: %s" % ", ".join(missing)
-
 # ---- Output ------------------------------------------------------------------
-b = top.dbbox()
-print("core: %.1f x %.1f um, %.0f um2" % (b.width(), b.height(), b.width() * b.height()))
-os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-ly.write(os.path.join(ROOT, "build", "gds", "core.gds"))
-view = pya.LayoutView()
-view.load_layout(os.path.join(ROOT, "build", "gds", "core.gds"), "sg13g2")
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(os.path.join(ROOT, "doc", "core_layout.png"), 900, 500)
+canvas.finish("core_layout.png")
