@@ -23,12 +23,26 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# ---- Core layout -------------------------------------------------------------
-# The script also redraws doc/core_layout.png.
-layout: build/gds/core.gds
+# ---- Layout ------------------------------------------------------------------
+# Each script also redraws its picture in doc/.
+GDS := build/gds/core.gds build/gds/match.gds build/gds/buffer.gds build/gds/reference.gds \
+       build/gds/bias.gds
 
-build/gds/core.gds: layout/core.py cells/gain_stage.spice cells/attenuator.spice
+layout: $(GDS)
+
+build/gds/core.gds: layout/core.py layout/draw.py cells/gain_stage.spice cells/attenuator.spice
 	$(KLAYOUT) -r layout/core.py
+
+build/gds/match.gds: layout/match.py layout/draw.py cells/match.spice
+	$(KLAYOUT) -r layout/match.py
+
+build/gds/buffer.gds: layout/buffer.py layout/draw.py cells/buffer.spice
+	$(KLAYOUT) -r layout/buffer.py
+
+# One script draws both cells, each its own GDS.
+build/gds/reference.gds build/gds/bias.gds &: layout/bias.py layout/draw.py cells/reference.spice \
+                                              cells/bias.spice
+	$(KLAYOUT) -r layout/bias.py
 
 # ---- Every bench at every corner ---------------------------------------------
 # A missed row still leaves its figures, so the table is printed anyway; it fails

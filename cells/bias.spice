@@ -3,11 +3,12 @@
 *-------------------------------------------------------------------------------
 .subckt bias VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF
 
-* fixed copies
-XPSR  SR   PR   VDD VDD sg13_lv_pmos w=48u l=0.5u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u        ; closes the fixed-current loop
+* fixed mirror set, 24 um unit fingers
+XPDR  PR   PR   VDD VDD sg13_lv_pmos w=48u l=0.5u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u   ; 100 uA
+XPSR  SR   PR   VDD VDD sg13_lv_pmos w=48u l=0.5u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u   ; closes the fixed-current loop
 XRS   SR   RS   VSS rppd w=2u l=17.4u                                                        ; same as the reference resistor, so 100 uA
 XRSS  RS   VSS  VSS rsil w=1u l=177u
-XPN0  NREF PR   VDD VDD sg13_lv_pmos w=48u l=0.5u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
+XPN0  NREF PR   VDD VDD sg13_lv_pmos w=48u l=0.5u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u
 
 * sink gate line, filtered
 XMN0  NREF NREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 100 uA at the sinks' density
@@ -18,11 +19,13 @@ XCBN  VBN  VSS  cap_cmim w=26u l=26u                                            
 XMN2  VBF  NREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRBF  VDD  VBF  VSS rppd w=2u l=1.8u                                                        ; 30 mV at 100 uA
 
-* tracking copies
-XPST  ST   PT   VDD VDD sg13_lv_pmos w=260u l=0.5u ng=20 as=53.3p ad=49.4p ps=294u pd=268u     ; closes the tracking loop
-XRT   ST   VSS  VSS rsil w=1u l=338u                                                         ; 2.3 kohm, so the copies follow the rsil load
-XMP1  VB1  PT   VDD VDD sg13_lv_pmos w=429u l=0.5u ng=33 as=83.5p ad=83.5p ps=455u pd=455u     ; 250 uA
-XMP2  VB3  PT   VDD VDD sg13_lv_pmos w=520u l=0.5u ng=40 as=103p ad=98.8p ps=562u pd=535u      ; 280 uA, weak inversion for a low Vdsat under VB3
+* tracking mirror set, 52 um unit fingers
+* Wide fingers keep the extracted device count low; the set carries no signal.
+XPDT  PT   PT   VDD VDD sg13_lv_pmos w=260u l=0.5u ng=5 as=57.2p ad=57.2p ps=314.2u pd=314.2u   ; 150 uA at tt, weak inversion
+XPST  ST   PT   VDD VDD sg13_lv_pmos w=260u l=0.5u ng=5 as=57.2p ad=57.2p ps=314.2u pd=314.2u   ; closes the tracking loop
+XRT   ST   VSS  VSS rsil w=1u l=328u                                                         ; 2.2 kohm, so the copies follow the rsil load
+XMP1  VB1  PT   VDD VDD sg13_lv_pmos w=416u l=0.5u ng=8 as=94.64p ad=79.04p ps=523.6u pd=419u   ; 250 uA
+XMP2  VB3  PT   VDD VDD sg13_lv_pmos w=520u l=0.5u ng=10 as=114.4p ad=98.8p ps=628.4u pd=523.8u   ; weak inversion for a low Vdsat under VB3
 
 * replica stack for VB1, M1 at 1/18 and M3 at 1/15
 * The M1 replica takes its gate from the top of the stack, a low-voltage cascode mirror for M1.

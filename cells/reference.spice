@@ -16,7 +16,6 @@ XNAR  OAR  OAR  VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XNBR  GR   OAR  VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCR   GR   VSS  cap_cmim w=52u l=52u                                                        ; 4 pF, dominant pole
 XMTR  PR   GR   VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPDR  PR   PR   VDD VDD sg13_lv_pmos w=48u l=0.5u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u        ; 100 uA
 
 * tracking loop, V(ST) = V(IREF) across rsil
 XRTT  VDD  TST  VSS rppd w=0.5u l=80u
@@ -26,5 +25,4 @@ XNAT  OAT  OAT  VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XNBT  GT   OAT  VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCT   GT   VSS  cap_cmim w=52u l=52u                                                        ; 4 pF, keeps the pole at PT beyond the crossover
 XMTT  PT   GT   VSS VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XPDT  PT   PT   VDD VDD sg13_lv_pmos w=260u l=0.5u ng=20 as=53.3p ad=49.4p ps=294u pd=268u     ; 150 uA at tt, weak inversion
 .ends reference
