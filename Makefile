@@ -5,7 +5,7 @@
 PYTHON3   ?= python3
 VENV      := .venv
 CONFIG    := signoff/coaxpga.toml
-CORE      := signoff/core.toml
+BLOCKS    := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES   := tran ac noise twotone power stab bias_stab modes headroom
 CORNERS   := tt,ss_hot,ff_cold,ss_cold,ss_cold_bcs,ss_hot_bcs,tt_hot_lv_bcs
 CROSSINGS := ss_cold_lv,ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_wcs
@@ -65,9 +65,10 @@ model-test: model/coaxpga.sv model/tb_coaxpga.sv
 	iverilog -g2012 -Wall -o build/model/tb_coaxpga.vvp model/coaxpga.sv model/tb_coaxpga.sv
 	vvp -n build/model/tb_coaxpga.vvp
 
+# Every configuration in signoff/: the drawn blocks, each alone, then the whole amplifier.
 signoff: $(VENV)/.installed layout
 	@status=0; \
-	signoff run $(CORE) || status=1; \
+	for block in $(BLOCKS); do signoff run $$block || status=1; done; \
 	signoff run $(CONFIG) || status=1; \
 	echo "Extracted capacitance on the core's nets (fF):"; \
 	$(VENV)/bin/python -m measurement.wiring build/signoff/core/netlists/core.spice || status=1; \

@@ -4,15 +4,15 @@
 
 Vdd  vdd 0 {vdd}
 
-* setting 2, then 1 from 0.3 us, then 2 again from 2.3 us, with 1 ns edges
-Vchg  chg  0 pwl(0 0 300n 0 301n 1 2300n 1 2301n 0)
-Vcatt catt 0 pwl(0 1 300n 1 301n 0 2300n 0 2301n 1)
-Vct1  ct1  0 pwl(0 1 300n 1 301n 0 2300n 0 2301n 1)
+* setting 2 from its operating point, then 1 from 20 ns, with 1 ns edges
+Vchg  chg  0 pwl(0 0 20n 0 21n 1)
+Vcatt catt 0 pwl(0 1 20n 1 21n 0)
+Vct1  ct1  0 pwl(0 1 20n 1 21n 0)
 Vct2  ct2  0 0
 Vct3  ct3  0 0
 
-* -30 dBm available at 1.5 GHz
-Vs src 0 0 sin(0 20m 1.5g)
+* -30 dBm available at 0.3 GHz
+Vs src 0 0 sin(0 20m 0.3g)
 
 Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
 
@@ -22,7 +22,14 @@ Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
 .control
 set wr_singlescale
 set wr_vecnames
-tran 40p 2.8u 0 40p
-wrdata modes.txt v(port) v(load)
+tran 100p 2.02u 0 200p
+wrdata modes21.txt v(port) v(load)
+
+* setting 1 from its operating point, then 2 from 20 ns
+alter @vchg[pwl]  = [ 0 1 20n 1 21n 0 ]
+alter @vcatt[pwl] = [ 0 0 20n 0 21n 1 ]
+alter @vct1[pwl]  = [ 0 0 20n 0 21n 1 ]
+tran 100p 0.52u 0 200p
+wrdata modes12.txt v(port) v(load)
 .endc
 .end

@@ -21,7 +21,7 @@ Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p 120n 95n 4p
+tran 4p 70n 45n 8p
 wrdata twotone.txt v(port) v(load)
 .endc
 .end

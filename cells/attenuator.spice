@@ -42,7 +42,7 @@ XS3   X    T3   TAP3 VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4
 XS5   X    HG   VSS  VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; grounds X at top gain
 
 * coupling into G3
-XCC1  X    G3   cap_cmim w=7u l=7u                                              ; 15 units, k1 near 0.6, step 1 to 2 near 6.5 dB at tt
+XCC1  X    G3   cap_cmim w=7u l=7u                                              ; 17 units, k1 near 0.63, step 1 to 2 near 6.2 dB at tt
 XCC2  X    G3   cap_cmim w=7u l=7u
 XCC3  X    G3   cap_cmim w=7u l=7u
 XCC4  X    G3   cap_cmim w=7u l=7u
@@ -57,6 +57,8 @@ XCC12 X    G3   cap_cmim w=7u l=7u
 XCC13 X    G3   cap_cmim w=7u l=7u
 XCC14 X    G3   cap_cmim w=7u l=7u
 XCC15 X    G3   cap_cmim w=7u l=7u
+XCC16 X    G3   cap_cmim w=7u l=7u
+XCC17 X    G3   cap_cmim w=7u l=7u
 
 * DC returns
 XRT2  TAP2 VSS  VSS rppd w=0.5u l=96u                                                       ; 50 kohm

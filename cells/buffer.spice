@@ -12,9 +12,10 @@ XMB   VDD  GB   BO  VSS sg13_lv_nmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=2
 XMSB  BO   VBN  VSS VSS sg13_lv_nmos w=210u l=0.5u ng=21 as=41.4p ad=41.4p ps=228u pd=228u        ; 6 mA at Vdsat near 0.25 V; the 10 um fingers run 15% above the 4 um reference's density
 
 * output coupling
-XCO   BO   RFOUT cap_cmim w=115u l=115u                                                     ; 20 pF
-
-* estimated wire loads
-XWGB  GB   VSS cparasitic c=60f                                                             ; 6 pF bottom plate
-XWBO  BO   VSS cparasitic c=200f                                                            ; 20 pF bottom plate
+* 20 pF in four units, because one MIM may not exceed 75 um square. The bottom plates sit on
+* BO, the follower's low-impedance side, so their capacitance does not load the 100 ohm output.
+XCO1  RFOUT BO  cap_cmim w=57.5u l=57.5u
+XCO2  RFOUT BO  cap_cmim w=57.5u l=57.5u
+XCO3  RFOUT BO  cap_cmim w=57.5u l=57.5u
+XCO4  RFOUT BO  cap_cmim w=57.5u l=57.5u
 .ends buffer

@@ -37,6 +37,13 @@ def time_list(text):
     return values
 
 
+def file_list(text):
+    names = [item.strip() for item in text.split(",") if item.strip()]
+    if not names or any("/" in name for name in names):
+        raise argparse.ArgumentTypeError(f"not a comma-separated list of file names: {text!r}")
+    return names
+
+
 def figure_name(text):
     if not FIGURE_NAME.match(text):
         raise argparse.ArgumentTypeError(f"not a figure name: {text!r}")

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
-from .cli import parser, run, time_list
+from .cli import file_list, parser, run, time_list
 from .table import read_table
 from .waveform import resample, tone_phasor, whole_periods
 
@@ -81,17 +81,29 @@ def settle_times(table, frequency, changes, periods=3, final_window=0.2e-6, tole
 def main(argv=None):
     command = parser("settle", "Gain settling time after each gain-code change.")
     command.add_argument("--freq", type=float, default=1.5e9, help="tone frequency in Hz")
+    command.add_argument("--files", type=file_list, default=[FILE_NAME],
+                         help="comma-separated data files, each run from its own operating point")
     command.add_argument("--changes", type=time_list, default=[2e-6, 4e-6],
-                         help="comma-separated code change times in s")
+                         help="comma-separated code change times in s; with several files, "
+                              "one change in each file")
     command.add_argument("--periods", type=int, default=3, help="tone periods per block")
     command.add_argument("--final", type=float, default=0.2e-6,
                          help="window before the next change that sets the final gain, in s")
     command.add_argument("--tolerance", type=float, default=0.1, help="settling band in dB")
 
     def measure(folder, options):
-        table = read_table(folder / FILE_NAME, scale="time")
-        times = settle_times(table, options.freq, options.changes, options.periods,
-                             options.final, options.tolerance)
+        if len(options.files) == 1:
+            runs = [(options.files[0], options.changes)]
+        elif len(options.files) == len(options.changes):
+            runs = [(name, [change]) for name, change in zip(options.files, options.changes)]
+        else:
+            raise MeasurementError(f"{len(options.files)} files need as many changes, "
+                                   f"{len(options.changes)} given")
+        times = []
+        for name, changes in runs:
+            table = read_table(folder / name, scale="time")
+            times += settle_times(table, options.freq, changes, options.periods,
+                                  options.final, options.tolerance)
         figures = {f"settle{number}_us": value * 1e6 for number, value in enumerate(times, start=1)}
         figures["settle_us"] = max(times) * 1e6
         return figures

@@ -3,35 +3,31 @@
 # =============================================================================
 """Run as a command bench of signoff from the project root:
 
-    python3 -m model.fit
+    python3 -m model.fit            the whole fit, model_agree and NPR
+    python3 -m model.fit --steps    gain and pole from AC alone, the model's steps
 
 Three ngspice decks run in $SIGNOFF_DIR on the cells of $SIGNOFF_NETLIST: the fit
 (AC and .noise from 0.3 to 2.5 GHz in each setting, with gain and pole taken from the
 ends of the band), the two-tone transients of the cubic terms, and the transistors'
 top gain at 1.5 GHz, which the fit never sees. The fitted model then runs in Icarus
-for its gains at 1.5 GHz and for the NPR.
+for its gains at 1.5 GHz and for the NPR. With --steps only the AC sweeps run, and the
+model, without cubic or noise, runs for its gains alone.
 """
 
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measurement import MeasurementError, db20
+from measurement import command, db20
 from measurement.ac import STEP_DB
+from measurement.command import CODES, SETTINGS, BenchError, code_lines, deck, ngspice, run
 from measurement.table import read_table
 from measurement.twotone import phasors
 from measurement.waveform import tone_phasor
 
 from . import fitting
-
-SETTINGS = (1, 2, 3, 4)
-CODES    = {1: (1, 0, 0, 0, 0), 2: (0, 1, 1, 0, 0), 3: (0, 1, 0, 1, 0), 4: (0, 1, 0, 0, 1)}
-PINS     = ("vchg", "vcatt", "vct1", "vct2", "vct3")
 
 FIT_LOW, FIT_HIGH, HELD_OUT = 0.3e9, 2.5e9, 1.5e9
 POINTS = 11                          # 0.3 to 2.5 GHz in 0.22 GHz steps, 1.5 GHz is not among them
@@ -39,6 +35,7 @@ POINTS = 11                          # 0.3 to 2.5 GHz in 0.22 GHz steps, 1.5 GHz
 TONE1, TONE2 = 1.50e9, 1.55e9
 TONE_DBM     = {1: -21.0, 2: -18.0, 3: -15.0, 4: -15.0}     # available power per tone
 TWOTONE_STOP, TWOTONE_WINDOW = 60e-9, 20e-9
+TWOTONE_MAX_STEP = 8e-12
 
 STEP_S        = 10e-12
 GAIN_LEVEL_V  = 0.01
@@ -52,61 +49,21 @@ NPR_TOTAL_DBM = -10.0
 NPR_SETTING   = 4
 SEED          = 1
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                        r"unable to open|no such command|too (few|many) parameters", re.I | re.M)
 MODEL_DIR = Path(__file__).resolve().parent
-
-
-class BenchError(Exception):
-    """A simulation that failed or left no usable data."""
 
 
 # ---- Decks ------------------------------------------------------------------
 
-def top_level(root):
-    """The coaxpga subcircuit without the includes of its blocks, which the netlist holds."""
-    text = (root / "cells" / "coaxpga.spice").read_text()
-    return "\n".join(line for line in text.splitlines()
-                     if not line.lower().startswith(".include"))
-
-
-def code_lines(setting):
-    return [f"alter {pin} dc={value}" for pin, value in zip(PINS, CODES[setting])]
-
-
-def deck(title, root, sources, control):
-    return "\n".join([
-        f"* {title}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        top_level(root),
-        f".include {root / 'benches' / 'fixture.spice'}",
-        "",
-        "Vdd   vdd  0 {vdd}",
-        *(f"{pin:<5} {pin[1:]:<4} 0 0" for pin in PINS),
-        *sources,
-        "",
-        "Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def fit_deck(root):
+def fit_deck(root, noise=True):
     control = []
     for setting in SETTINGS:
         control += code_lines(setting)
         control += [f"ac lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
-                    f"wrdata fit_gain{setting}.txt v(port) v(load)",
-                    f"noise v(load) vs lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
-                    "setplot previous",
-                    f"wrdata fit_noise{setting}.txt onoise_spectrum"]
+                    f"wrdata fit_gain{setting}.txt v(port) v(load)"]
+        if noise:
+            control += [f"noise v(load) vs lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
+                        "setplot previous",
+                        f"wrdata fit_noise{setting}.txt onoise_spectrum"]
     return deck("coaxpga model fit: gain, pole and noise in the four settings", root,
                 ["Vs src 0 0 ac 1"], control)
 
@@ -123,7 +80,8 @@ def twotone_deck(root):
         control += code_lines(setting)
         control += [f"alter @vs1[sin] = [ 0 {amplitude:.6g} {TONE1:g} ]",
                     f"alter @vs2[sin] = [ 0 {amplitude:.6g} {TONE2:g} ]",
-                    f"tran 4p {TWOTONE_STOP:g} {TWOTONE_STOP - TWOTONE_WINDOW - 1e-9:g} 4p",
+                    f"tran 4p {TWOTONE_STOP:g} {TWOTONE_STOP - TWOTONE_WINDOW - 1e-9:g} "
+                    f"{TWOTONE_MAX_STEP:g}",
                     f"wrdata fit_twotone{setting}.txt v(port) v(load)"]
     return deck("coaxpga model fit: two tones in the four settings", root,
                 [f"Vs1 tone 0   0 sin(0 0.1 {TONE1:g})",
@@ -135,30 +93,6 @@ def check_deck(root):
     control = code_lines(1) + [f"ac lin 1 {HELD_OUT:g} {HELD_OUT:g}",
                                "wrdata check_ac.txt v(port) v(load)"]
     return deck("coaxpga top gain at 1.5 GHz, transistors", root, ["Vs src 0 0 ac 1"], control)
-
-
-# ---- Running ----------------------------------------------------------------
-
-def run(command, log, folder, what):
-    with open(folder / log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{what} exited with {result.returncode}; see {folder / log}")
-    return text
-
-
-def ngspice(folder, name, text, outputs):
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.spice").write_text(text)
-    log = run(["ngspice", "-b", f"{name}.spice"], f"{name}.log", folder, f"ngspice {name}")
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise BenchError(f"ngspice {name}: {errors[0][:160]}")
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if missing:
-        raise BenchError(f"ngspice {name} wrote no {', '.join(missing)}")
 
 
 # ---- Fit --------------------------------------------------------------------
@@ -178,10 +112,16 @@ def band_table(folder, name):
     return table
 
 
-def fit_setting(folder, setting):
-    # gain and pole from the ends of the band
+def gain_setting(folder, setting):
+    """Gain and pole from the ends of the band, and the gain over it"""
     gain = magnitudes(band_table(folder, f"fit_gain{setting}.txt"))
     linear, pole = fitting.gain_and_pole((FIT_LOW, gain[0]), (FIT_HIGH, gain[-1]))
+    return {"gain_db": 20.0 * math.log10(linear), "pole_hz": pole, "cubic": 0.0,
+            "noise": 0.0}, gain
+
+
+def fit_setting(folder, setting):
+    fit, gain = gain_setting(folder, setting)
 
     # input noise over the band
     noise = band_table(folder, f"fit_noise{setting}.txt")
@@ -193,8 +133,7 @@ def fit_setting(folder, setting):
     amplitude = 0.5 * (abs(tones[0]) + abs(tones[1]))
     cubic = fitting.cubic_from_tones(*outputs, amplitude)
 
-    return {"gain_db": 20.0 * math.log10(linear), "pole_hz": pole,
-            "cubic": cubic, "noise": density}
+    return dict(fit, cubic=cubic, noise=density)
 
 
 # ---- Model runs ---------------------------------------------------------------
@@ -257,6 +196,21 @@ def model_npr(folder):
 
 # ---- Bench ------------------------------------------------------------------
 
+def compile_model(folder, fits):
+    (folder / "fitted.svh").write_text(parameters(fits))
+    (folder / "model.vvp").unlink(missing_ok=True)
+    run(["iverilog", "-g2012", "-I", str(folder), f"-Pplay.STEP_S={STEP_S!r}", "-o", "model.vvp",
+         str(MODEL_DIR / "coaxpga.sv"), str(MODEL_DIR / "play.sv")],
+        "iverilog.log", folder, "iverilog")
+
+
+def step_figures(gains):
+    figures = {f"model_step{s}{s + 1}_db": gains[s] - gains[s + 1] for s in SETTINGS[:-1]}
+    figures["model_step_err_db"] = max(abs(gains[s] - gains[s + 1] - STEP_DB)
+                                      for s in SETTINGS[:-1])
+    return figures
+
+
 def bench(root, folder):
     ngspice(folder, "fit", fit_deck(root),
             [f"fit_{kind}{setting}.txt" for kind in ("gain", "noise") for setting in SETTINGS])
@@ -266,12 +220,7 @@ def bench(root, folder):
     fits = {setting: fit_setting(folder, setting) for setting in SETTINGS}
     transistors = float(20.0 * np.log10(magnitudes(read_table(folder / "check_ac.txt",
                                                               scale="frequency"))[0]))
-
-    (folder / "fitted.svh").write_text(parameters(fits))
-    (folder / "model.vvp").unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-I", str(folder), f"-Pplay.STEP_S={STEP_S!r}", "-o", "model.vvp",
-         str(MODEL_DIR / "coaxpga.sv"), str(MODEL_DIR / "play.sv")],
-        "iverilog.log", folder, "iverilog")
+    compile_model(folder, fits)
     gains = model_gains(folder)
     npr = model_npr(folder)
 
@@ -279,10 +228,7 @@ def bench(root, folder):
                "npr_db": npr,
                "model_gain1_1g5_db": gains[1],
                "transistor_gain1_1g5_db": transistors}
-    for setting in SETTINGS[:-1]:
-        figures[f"model_step{setting}{setting + 1}_db"] = gains[setting] - gains[setting + 1]
-    figures["model_step_err_db"] = max(abs(gains[s] - gains[s + 1] - STEP_DB)
-                                      for s in SETTINGS[:-1])
+    figures.update(step_figures(gains))
     for setting, fit in fits.items():
         figures[f"fit_gain{setting}_db"] = fit["gain_db"]
         figures[f"fit_pole{setting}_ghz"] = fit["pole_hz"] / 1e9
@@ -291,23 +237,20 @@ def bench(root, folder):
     return figures
 
 
-def main():
-    root = Path.cwd()
-    try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise BenchError(f"{name} is not set; run as a command bench of signoff")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        figures = bench(root, folder)
-    except (BenchError, MeasurementError, OSError, ValueError) as error:
-        print(f"model.fit: error: {' '.join(str(error).split())}", file=sys.stderr)
+def steps_bench(root, folder):
+    ngspice(folder, "fit", fit_deck(root, noise=False),
+            [f"fit_gain{setting}.txt" for setting in SETTINGS])
+    fits = {setting: gain_setting(folder, setting)[0] for setting in SETTINGS}
+    compile_model(folder, fits)
+    return step_figures(model_gains(folder))
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if arguments not in ([], ["--steps"]):
+        print(f"model.fit: error: unknown arguments {' '.join(arguments)}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model.fit: error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    return command.main("model.fit", steps_bench if arguments else bench)
 
 
 if __name__ == "__main__":

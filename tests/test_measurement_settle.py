@@ -134,3 +134,41 @@ def test_cli_bad_file(case_dir, run_module, assert_cli_error, text, message):
 
 def test_cli_bad_changes(case_dir, run_module, assert_cli_error):
     assert_cli_error(run_module("settle", "--changes", "2e-6,soon", folder=case_dir), "--changes")
+
+
+# ---- One change in each of two files ------------------------------------------
+def write_run(folder, name, write_table, time_grid, old, new, constant):
+    table = modes_table(time_grid, [21e-9], [old, new], (constant,), stop=0.12e-6, step=50e-12)
+    write_table(folder / name, "time", table.scale,
+                [("v(port)", table.columns["v(port)"]), ("v(load)", table.columns["v(load)"])])
+
+
+@pytest.mark.parametrize("constants", [(4e-9, 9e-9), (9e-9, 4e-9)], ids=["slow_second",
+                                                                         "slow_first"])
+def test_cli_two_files(case_dir, write_table, time_grid, run_module, figures, constants):
+    write_run(case_dir, "up.txt", write_table, time_grid, 0.5, 2.0, constants[0])
+    write_run(case_dir, "down.txt", write_table, time_grid, 2.0, 0.5, constants[1])
+    result = run_module("settle", "--files", "up.txt,down.txt", "--changes", "21e-9,21e-9",
+                        "--final", "40e-9", folder=case_dir)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["settle1_us", "settle2_us", "settle_us"]
+    expected = [crossing_time(0.5, 2.0, constants[0]), crossing_time(2.0, 0.5, constants[1])]
+    for name, target in zip(("settle1_us", "settle2_us"), expected):
+        assert target - BLOCK <= values[name] * 1e-6 <= target + 2 * BLOCK + 1e-10
+    assert values["settle_us"] == max(values["settle1_us"], values["settle2_us"])
+
+
+def test_cli_files_and_changes_differ(case_dir, write_table, time_grid, run_module,
+                                      assert_cli_error):
+    write_run(case_dir, "up.txt", write_table, time_grid, 0.5, 2.0, 4e-9)
+    write_run(case_dir, "down.txt", write_table, time_grid, 2.0, 0.5, 4e-9)
+    assert_cli_error(run_module("settle", "--files", "up.txt,down.txt", "--changes", "21e-9",
+                                folder=case_dir), "2 files need as many changes")
+
+
+def test_cli_second_file_missing(case_dir, write_table, time_grid, run_module, assert_cli_error):
+    write_run(case_dir, "up.txt", write_table, time_grid, 0.5, 2.0, 4e-9)
+    assert_cli_error(run_module("settle", "--files", "up.txt,down.txt", "--changes",
+                                "21e-9,21e-9", "--final", "40e-9", folder=case_dir),
+                     "down.txt", "no such file")

@@ -1,0 +1,107 @@
+# =============================================================================
+# command.py  Decks and runs of the command benches
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import MeasurementError
+
+SETTINGS = (1, 2, 3, 4)
+CODES    = {1: (1, 0, 0, 0, 0), 2: (0, 1, 1, 0, 0), 3: (0, 1, 0, 1, 0), 4: (0, 1, 0, 0, 1)}
+PINS     = ("vchg", "vcatt", "vct1", "vct2", "vct3")
+DUT      = "Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga"
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                        r"unable to open|no such command|too (few|many) parameters", re.I | re.M)
+
+
+class BenchError(Exception):
+    """A simulation that failed or left no usable data."""
+
+
+# ---- Decks ------------------------------------------------------------------
+
+def top_level(root):
+    """The coaxpga subcircuit without the includes of its blocks, which the netlist holds."""
+    text = (root / "cells" / "coaxpga.spice").read_text()
+    return "\n".join(line for line in text.splitlines()
+                     if not line.lower().startswith(".include"))
+
+
+def code_lines(setting):
+    return [f"alter {pin} dc={value}" for pin, value in zip(PINS, CODES[setting])]
+
+
+def deck(title, root, sources, control):
+    """The whole amplifier on the bench fixture, with the gain code held on PINS."""
+    return "\n".join([
+        f"* {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        top_level(root),
+        f".include {root / 'benches' / 'fixture.spice'}",
+        "",
+        "Vdd   vdd  0 {vdd}",
+        *(f"{pin:<5} {pin[1:]:<4} 0 0" for pin in PINS),
+        *sources,
+        "",
+        DUT,
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ---- Running ----------------------------------------------------------------
+
+def run(command, log, folder, what):
+    with open(folder / log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = (folder / log).read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{what} exited with {result.returncode}; see {folder / log}")
+    return text
+
+
+def ngspice(folder, name, text, outputs=()):
+    """Runs deck NAME in folder and returns its log; fails on an error line or a missing output"""
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.spice").write_text(text)
+    log = run(["ngspice", "-b", f"{name}.spice"], f"{name}.log", folder, f"ngspice {name}")
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise BenchError(f"ngspice {name}: {errors[0][:160]}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise BenchError(f"ngspice {name} wrote no {', '.join(missing)}")
+    return log
+
+
+def main(program, bench):
+    """Runs bench(root, folder) in $SIGNOFF_DIR and prints its figures, or one error line."""
+    root = Path.cwd()
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set; run as a command bench of signoff")
+        figures = bench(root, Path(os.environ["SIGNOFF_DIR"]))
+    except (BenchError, MeasurementError, OSError, ValueError) as error:
+        print(f"{program}: error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
