@@ -1,0 +1,512 @@
+# =============================================================================
+# bias.py  IHP SG13G2 layout of the reference and bias cells
+# =============================================================================
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Canvas, centre, um                                  # noqa: E402
+
+PP     = 1.6                    # pitch of l=0.5 unit fingers
+GAP    = 0.9                    # tap to finger active
+CAP    = 3.5                    # loop to its cap
+LANE   = (2.6, 5.6)             # resistor lanes, centre heights
+
+
+# ---- Helpers -------------------------------------------------------------------
+def unit(cv, cell, name):
+    """Finger width and finger count of a schematic device"""
+    p = cv.netlist[cell][name][2]
+    return "%gu" % round(um(p["w"]) / int(p["ng"]), 3), int(p["ng"])
+
+
+def spread(counts):
+    """Unit order with each device spread evenly and the two halves mirrored"""
+    n, slots = sum(counts.values()), []
+    for name, k in sorted(counts.items()):
+        slots += [((i + 0.5) * n / k, name) for i in range(k)]
+    early = sorted(counts)
+    key = lambda s: (s[0], early.index(s[1]) if s[0] <= n / 2 else -early.index(s[1]))
+    return [name for _, name in sorted(slots, key=key)]
+
+
+def tie(cv, m, down):
+    """Dummy finger: gate bar across both stripes, and both stripes to the bus below if down"""
+    y, wf = m["act"][1], m["wf"]
+    s0, s1 = m["stripes"][0], m["stripes"][-1]
+    cv.box("Metal1", s0[0], y + wf - 0.1, s1[2], y + wf + 0.47)
+    if down:
+        for s in (s0, s1):
+            cv.box("Metal1", s[0], y - 1.0, s[2], y + 0.2)
+
+
+def tab(cv, x, y, dx, dy):
+    """Top plate tab from the plate edge at (x, y) outwards along (dx, dy): TopMetal1, TopVia1
+    and a Metal5 landing. Returns the landing's centre."""
+    def run(layer, a, b, h):
+        if dx:
+            cv.box(layer, x + dx * a, y - h, x + dx * b, y + h)
+        else:
+            cv.box(layer, x - h, y + dy * a, x + h, y + dy * b)
+    run("TopMetal1", -0.9, 1.84, 0.82)
+    run("TopVia1", 1.0, 1.42, 0.21)
+    run("Metal5", 0.9, 1.52, 0.31)
+    return x + dx * 1.21, y + dy * 1.21
+
+
+def route(cv, m, *points, w=0.4):
+    """Rectilinear wire through the points on Metal m"""
+    for a, b in zip(points, points[1:]):
+        cv.wire(m, a[0], a[1], b[0], b[1], w)
+
+
+# ---- Reference: lanes ----------------------------------------------------------
+ref = Canvas("reference", ("reference",))
+REF = ref.netlist["reference"]
+box, wire, stack, label = ref.box, ref.wire, ref.stack, ref.label
+
+# lane 1: RREFS, RREF; lane 2: RTR, RTT
+(vs1, rm1), _ = ref.resistor("XRREFS", "reference", 2.0, LANE[0], rot=1)
+(rm2, iref), _ = ref.resistor("XRREF", "reference", rm1[2] + 1.4, LANE[0], rot=1)
+box("Metal1", rm1[0], rm1[1], rm2[2], rm2[3])
+(vdd1, tsr), _ = ref.resistor("XRTR", "reference", 3.0, LANE[1], rot=1)
+W = iref[2] + 1.0
+
+# bottom ptap strip and tracks
+pt = ref.ptap(0.5, W - 0.5, 0.0)
+box("Metal1", vs1[0], pt[1], vs1[2], vs1[3])
+label("VSS", 1, W / 2, centre(pt)[1])
+YI, YV = 8.0, 9.5                                   # IREF and VDD tracks
+x = centre(iref)[0]
+box("Metal1", iref[0], iref[1], iref[2], YI)
+stack(x, YI, 1, 2)
+
+
+# ---- Reference: one OTA loop ---------------------------------------------------
+def loop(gx, pair, load, out, cap, tail):
+    """PMOS pair, NMOS load pair and output NMOS left to right from gx, its cap to the left.
+    tail is the x of the tail resistor's end, or None for one just right of the loop.
+    Returns the nets' pin points."""
+    yN, yP = 12.5, 26.0
+    cell = "reference"
+    a, b = pair
+    wu, n = unit(ref, cell, a)
+    assert unit(ref, cell, b) == (wu, n) == (wu, 2), "pair %s, %s is no two-finger pair" % pair
+    got = {}
+
+    # pair row: ntap, dummy, A B B A, dummy, ntap
+    x0 = gx + 1.0 + GAP
+    row = []
+    for k, name in enumerate((None, a, b, b, a, None)):
+        m = ref.mos(name or a, x0 + k * PP, yP, [], bus=0 if name else None, cell=cell,
+                    params={"w": wu, "ng": "1"})
+        row.append(m)
+    wf = row[0]["wf"]
+    xr = row[-1]["act"][2] + GAP
+    taps = [ref.ntap(gx, yP, wf), ref.ntap(xr, yP, wf)]
+    box("NWell", gx - 0.4, yP - 1.4, xr + 1.4, yP + wf + 1.0)
+    # One pSD over the row, because the PCells' own leave gaps under 0.31 um (pSD.b).
+    box("pSD", row[0]["act"][0] - 0.18, yP - 0.3, row[-1]["act"][2] + 0.18, yP + wf + 0.3)
+    for m, t, s in ((row[0], taps[0], 0), (row[-1], taps[1], 1)):
+        tie(ref, m, False)
+        st = m["stripes"][s]
+        box("Metal1", min(st[0], t[0]), yP + wf / 2 - 0.5, max(st[2], t[2]), yP + wf / 2 + 0.5)
+
+    # tail bus, out to the tail resistor
+    tail = tail or xr + 2.0
+    got["tail"] = tail
+    box("Metal1", min(tail, row[1]["bus"][0]) - 0.2, yP - 1.6, max(tail, row[4]["bus"][2]) + 0.2,
+        yP - 0.4)
+    stack(tail, yP - 1.0, 1, 3)
+    wire(3, tail, LANE[1], tail, yP - 1.0)
+
+    # drains: OAR on A, GR on B
+    oar = ref.band([row[1]["stripes"][1], row[4]["stripes"][1]], yP, wf, 0.55, 0.9)
+    gr = ref.band([row[2]["stripes"][1], row[3]["stripes"][1]], yP, wf, 0.1, 0.45)
+
+    # gates: B in Metal1, A in Metal2 over it
+    box("Metal1", row[2]["gate"][0], row[2]["gate"][1], row[3]["gate"][2], row[3]["gate"][3])
+    xb = (centre(row[2]["gate"])[0] + centre(row[3]["gate"])[0]) / 2
+    xq, yq = row[2]["pin"](xb)
+    wire(1, xq, yq, xq, yq + 1.0)
+    stack(xq, yq + 1.0, 1, 3)
+    got["B"] = (xq, yq + 1.0)
+    xi = gx + 3.0
+    pins = [row[k]["pin"](centre(row[k]["gate"])[0]) for k in (1, 4)]
+    for p in pins:
+        stack(*p, 1, 2)
+    wire(2, xi, pins[0][1], pins[1][0], pins[1][1])
+    stack(xi, pins[0][1], 2, 3)
+    wire(3, xi, pins[0][1], xi, YI)
+    stack(xi, YI, 2, 3)
+    got["IREF"] = xi
+
+    # NMOS row: output, dummy, load pair, dummy
+    wl, nl = unit(ref, cell, load[0])
+    assert unit(ref, cell, load[1]) == (wl, nl) == (wl, 1), "load %s, %s is no unit pair" % load
+    mt = ref.mos(out, gx + 0.3, yN, [(1, 0.2, 0.8)], bus=0, cell=cell)
+    d1 = ref.mos(load[0], mt["act"][2] + 1.0, yN, [], cell=cell, params={"w": wl, "ng": "1"})
+    lp = ref.mos(load[0], d1["act"][2] + 0.42, yN, [], bus=1, cell=cell,
+                 params={"w": "%gu" % (2 * um(wl)), "ng": "2"})
+    ref.part(cell, load[1])
+    d2 = ref.mos(load[0], lp["act"][2] + 0.42, yN, [], cell=cell, params={"w": wl, "ng": "1"})
+    for m in (d1, d2):
+        tie(ref, m, True)
+    box("Metal1", mt["bus"][0], yN - 1.6, d2["act"][2], yN - 0.4)
+    ptap = ref.ptap(mt["act"][0] - 0.3, d2["act"][2] + 0.3, yN - 2.08)
+    xv = d2["act"][2] - 1.0
+    stack(xv, centre(ptap)[1], 1, 4)
+    wire(4, xv, centre(ptap)[1], xv, centre(pt)[1], w=0.6)
+    stack(xv, centre(pt)[1], 1, 4)
+
+    # OAR: diode on the right stripe, then up to the A drains
+    s2, wn = lp["stripes"][2], lp["wf"]
+    box("Metal1", lp["gate"][2] - 0.1, yN + wn + 0.21, s2[2], yN + wn + 0.47)
+    box("Metal1", s2[0], yN + wn - 0.1, s2[2], yN + wn + 0.47)
+    xo, yo = lp["pin"](lp["gate"][2] - 0.2)
+    stack(xo, yo, 1, 2)
+    xe = row[-1]["act"][0] + 0.6
+    route(ref, 2, (xo, yo), (xe, yo), (xe, yP + 0.72 * wf), (oar[2], yP + 0.72 * wf))
+
+    # GR: left stripe, output gate, cap
+    s0 = lp["stripes"][0]
+    gb = ref.band([s0], yN, wn, 0.15, 0.85)
+    xg = (s0[0] + s0[2]) / 2
+    xm, ym = mt["pin"](centre(mt["gate"])[0])
+    stack(xm, ym, 1, 2)
+    route(ref, 2, (xg, centre(gb)[1]), (xg, yP + 0.27 * wf), (gr[0], yP + 0.27 * wf))
+    xc = gx - CAP
+    tx, ty = tab(ref, xc, ym, 1, 0)
+    stack(tx, ty, 2, 5)
+    route(ref, 2, (tx, ty), (xg, ym), (xg, centre(gb)[1]))
+
+    # cap, bottom plate to the strip
+    cw, cl = um(REF[cap][2]["w"]), um(REF[cap][2]["l"])
+    assert ref.part(cell, cap)[0][1] == "VSS", "%s: the bottom plate is drawn on VSS" % cap
+    ref.place("cmim", {"w": REF[cap][2]["w"], "l": REF[cap][2]["l"]}, xc - cw, yN - 0.5)
+    xs = xc - cw + 3.0
+    box("Metal5", xs - 1.0, centre(pt)[1], xs + 1.0, yN)
+    stack(xs, centre(pt)[1], 1, 5)
+
+    # VDD: both taps to the track
+    for t in taps:
+        x = centre(t)[0]
+        stack(x, yP + 1.0, 1, 3)
+        wire(3, x, yP + 1.0, x, YV)
+        stack(x, YV, 2, 3)
+
+    # output drain up
+    pb = mt["bands"][0]
+    got["OUT"] = (centre(pb)[0], centre(pb)[1])
+    stack(*got["OUT"], 2, 3)
+    got["top"] = max(yP + wf + 1.0, yN - 0.5 + cl + 0.6)
+    got["right"] = xr + 1.0
+    return got
+
+
+gx = centre(tsr)[0] + 1.0
+r = loop(gx, ("XPAR", "XPBR"), ("XNAR", "XNBR"), "XMTR", "XCR", centre(tsr)[0])
+cw = um(REF["XCT"][2]["w"])
+t = loop(r["right"] + 2 * CAP + cw, ("XPAT", "XPBT"), ("XNAT", "XNBT"), "XMTT", "XCT", None)
+
+# RTT ends under the tracking loop's tail
+span = centre(tsr)[0] - centre(vdd1)[0] + um(REF["XRTT"][2]["l"]) - um(REF["XRTR"][2]["l"])
+(vdd2, tst), _ = ref.resistor("XRTT", "reference", t["tail"] - span, LANE[1], rot=1)
+assert abs(centre(tst)[0] - t["tail"]) < 0.01 and vdd2[0] > tsr[2] + 2.0, "RTT misplaced"
+for end in (vdd1, vdd2):
+    box("Metal1", end[0], end[1], end[2], YV)
+    stack(centre(end)[0], YV, 1, 2)
+for x in (centre(tsr)[0], centre(tst)[0]):
+    stack(x, LANE[1], 1, 3)
+
+# ---- Reference: tracks and pins ------------------------------------------------
+YT = max(r["top"], t["top"]) + 1.5
+wire(2, r["IREF"], YI, W, YI)
+wire(2, 0.0, YV, t["right"], YV)
+label("IREF", 2, W - 0.2, YI)
+label("VDD", 2, 0.2, YV)
+for net, (x, y) in (("SR", r["B"]), ("ST", t["B"]), ("PR", r["OUT"]), ("PT", t["OUT"])):
+    wire(3, x, y, x, YT)
+    label(net, 3, x, YT)
+
+ref.finish("reference_layout.png", size=(900, 330))
+
+
+# ---- Bias: lanes ---------------------------------------------------------------
+bias = Canvas("bias", ("bias",))
+BIAS = bias.netlist["bias"]
+box, wire, stack, label = bias.box, bias.wire, bias.stack, bias.label
+cell = "bias"
+
+# lane 1: RT; lane 2: RS, RSS, RD
+(st1, vs1), _ = bias.resistor("XRT", cell, 2.0, LANE[0], rot=1)
+(sr2, rs1), _ = bias.resistor("XRS", cell, 4.0, LANE[1], rot=1)
+(rs2, vs2), _ = bias.resistor("XRSS", cell, rs1[2] + 1.4, LANE[1], rot=1)
+(db2, dh2), _ = bias.resistor("XRD", cell, vs2[2] + 1.4, LANE[1], rot=1)
+box("Metal1", rs1[0], rs1[1], rs2[2], rs2[3])
+W = max(vs1[2], dh2[2]) + 1.0
+
+# bottom ptap strip and tracks
+pt = bias.ptap(0.5, W - 0.5, 0.0)
+yS = centre(pt)[1]
+label("VSS", 1, W / 2, yS)
+box("Metal1", vs1[0], yS, vs1[2], vs1[3])
+x = centre(vs2)[0]
+stack(x, LANE[1], 1, 2)
+wire(2, x, LANE[1], x, yS)
+stack(x, yS, 1, 2)
+YR, YT, YV = 8.0, 9.5, 11.0                         # SR and DB, ST, VDD tracks
+for end, y in ((st1, YT), (sr2, YR), (db2, YR)):
+    box("Metal1", end[0], end[1], end[2], y)
+    stack(centre(end)[0], y, 1, 2)
+
+
+def sink(x, y):
+    """VSS drop in Metal4 from a ptap at (x, y) to the bottom strip"""
+    stack(x, y, 1, 4)
+    wire(4, x, y, x, yS, w=0.6)
+    stack(x, yS, 1, 4)
+
+
+def plate(name, x, y):
+    """cmim of the schematic with its lower left at (x, y), bottom plate down to the strip"""
+    nets, _, p = bias.part(cell, name)
+    assert nets[1] == "VSS", "%s: the bottom plate is drawn on VSS" % name
+    bias.place("cmim", {"w": p["w"], "l": p["l"]}, x, y)
+    box("Metal5", x + 2.0, yS, x + 4.0, y)
+    stack(x + 3.0, yS, 1, 5)
+    return x + um(p["w"]), y + um(p["l"])
+
+
+# ---- Bias: mirror sets ---------------------------------------------------------
+yP = 14.0
+
+
+def mirror(x, order, bands, first=True, reach=0.0):
+    """Unit fingers in order (None: an ntap between them) from an ntap at x, a dummy at each
+    end, sources on the VDD bus below; the first ntap is left out unless first, and the last
+    is reach tall if that is taller than the fingers.
+    bands are {device: (f0, f1)} drain straps. Returns fingers, taps, bands and the gate line."""
+    sizes = {unit(bias, cell, n)[0] for n in order if n}
+    lengths = {BIAS[n][2]["l"] for n in order if n}
+    assert len(sizes) == len(lengths) == 1, "mirror set of unequal fingers: %s" % sizes
+    wu = sizes.pop()
+    wf = um(wu)
+    got = {"fingers": [], "taps": [], "bands": {}}
+    part = []
+    sequence = [None, "dummy"] + order + ["dummy", None]
+    for k, name in enumerate(sequence):
+        if name is None:
+            if got["fingers"]:
+                x = got["fingers"][-1]["act"][2] + GAP
+                box("pSD", part[0]["act"][0] - 0.18, yP - 0.3, part[-1]["act"][2] + 0.18,
+                    yP + wf + 0.3)
+                part = []
+            if first or got["fingers"]:
+                t = bias.ntap(x, yP, max(wf, reach) if k == len(sequence) - 1 else wf)
+                box("Metal1", t[0], yP - 1.6, t[2], t[1] + 0.1)
+                got["taps"].append(t)
+            x += 1.0 + GAP
+            continue
+        real = name != "dummy"
+        m = bias.mos(name if real else next(n for n in order if n), x, yP, [], cell=cell,
+                     bus=0 if real else None, params={"w": wu, "ng": "1"})
+        m["name"] = name
+        if not real:
+            tie(bias, m, True)
+        got["fingers"].append(m)
+        part.append(m)
+        x += PP
+
+    # bus, well, gate line
+    x0 = got["taps"][0][0] if first else got["fingers"][0]["act"][0] - GAP - 1.0
+    x1 = got["taps"][-1][2]
+    box("Metal1", x0, yP - 1.6, x1, yP - 0.4)
+    box("NWell", x0 - 0.4, yP - 1.4, x1 + 0.4, yP + wf + 1.0)
+    real = [m for m in got["fingers"] if m["name"] != "dummy"]
+    got["gate"] = (real[0]["gate"][0], real[0]["gate"][1], real[-1]["gate"][2], real[0]["gate"][3])
+    box("Metal1", *got["gate"])
+
+    # drain straps
+    for name, (f0, f1) in bands.items():
+        stripes = [m["stripes"][1] for m in real if m["name"] == name]
+        got["bands"][name] = bias.band(stripes, yP, wf, f0, f1)
+    got["wf"], got["x1"] = wf, x1
+    return got
+
+
+def diode(row, name, xpin=None):
+    """Drain strap of NAME up to the gate line; returns a pin point on the line"""
+    b = row["bands"][name]
+    xs = [(m["stripes"][1][0] + m["stripes"][1][2]) / 2 for m in row["fingers"]
+          if m["name"] == name]
+    f = next(m for m in row["fingers"] if m["name"] == name)
+    xp, yp = f["pin"](xs[0])
+    stack(xp, yp, 1, 2)
+    wire(2, xp, b[3] - 0.2, xp, yp)
+    return f["pin"](xpin) if xpin else None
+
+
+F0 = 40.0
+fixed = spread({n: unit(bias, cell, n)[1] for n in ("XPDR", "XPSR", "XPN0")})
+track = spread({n: unit(bias, cell, n)[1] for n in ("XPDT", "XPST", "XMP1", "XMP2")})
+# A tap mid-row keeps every tracking finger within 20 um of one (LU.a). The fixed row's last
+# tap is the tracking row's first, so it is drawn as tall as the tracking fingers.
+track = track[:len(track) // 2] + [None] + track[len(track) // 2:]
+print("fixed set:    " + " ".join(n[1:] for n in fixed))
+print("tracking set: " + " ".join(n[1:] if n else "tap" for n in track))
+fixed_row = mirror(F0, fixed, {"XPN0": (0.05, 0.28), "XPSR": (0.38, 0.61), "XPDR": (0.72, 0.95)},
+            reach=um(unit(bias, cell, "XPDT")[0]))
+tracking_row = mirror(fixed_row["taps"][-1][0], track, {"XPST": (0.04, 0.22), "XMP1": (0.28, 0.46),
+                                       "XMP2": (0.52, 0.70), "XPDT": (0.76, 0.94)}, first=False)
+pr_gate = diode(fixed_row, "XPDR", centre(fixed_row["fingers"][3]["gate"])[0])
+pt_gate = diode(tracking_row, "XPDT", centre(tracking_row["fingers"][20]["gate"])[0])
+for p in (pr_gate, pt_gate):
+    stack(*p, 1, 3)
+
+# VDD track
+xv = fixed_row["taps"][0][0] + 0.5
+stack(xv, yP - 1.0, 1, 2)
+route(bias, 2, (xv, yP - 1.0), (xv, YV), (0.0, YV))
+label("VDD", 2, 0.2, YV)
+
+
+def outlet(row, name, x, left=False):
+    """Drain strap of NAME out sideways to x in Metal2; returns the end"""
+    b = row["bands"][name]
+    y = centre(b)[1]
+    wire(2, b[0] if left else b[2], y, x, y, w=1.0)
+    return x, y
+
+
+# ---- Bias: sinks and replica stacks --------------------------------------------
+xST, xB1, xB3 = tracking_row["x1"] + 1.0, tracking_row["x1"] + 2.0, tracking_row["x1"] + 3.0
+yN = yP
+for x, name in ((xST, "XPST"), (xB1, "XMP1"), (xB3, "XMP2")):
+    stack(*outlet(tracking_row, name, x), 2, 3)
+stack(xST, YT, 2, 3)
+wire(2, centre(st1)[0], YT, xST, YT)
+
+xg, RP = xB3 + 2.0, 1.5
+replica = {}
+for k, (name, bus) in enumerate((("XMR11", 0), ("XMR3A", None), ("XMR3B", None),
+                                 ("XMR12", 0))):
+    replica[name] = bias.mos(name, xg + k * RP, yN, [], bus=bus, cell=cell)
+s4 = bias.mos("XS4R", replica["XMR12"]["act"][2] + 1.5, yN, [(1, 0.4, 0.6)], bus=0, cell=cell)
+wn = replica["XMR11"]["wf"]
+assert all(m["wf"] == wn for m in replica.values()), "replica fingers differ"
+box("Metal1", replica["XMR11"]["bus"][0], yN - 1.6, s4["bus"][2], yN - 0.4)
+tp = bias.ptap(replica["XMR11"]["act"][0] - 0.3, s4["act"][2] + 0.3, yN - 2.08)
+sink(centre(tp)[0], centre(tp)[1])
+
+# DR and DB
+dr = [replica["XMR11"]["stripes"][1], replica["XMR3A"]["stripes"][0],
+      replica["XMR12"]["stripes"][1]]
+bias.band(dr, yN, wn, 0.05, 0.3)
+db = bias.band([replica["XMR3B"]["stripes"][0]], yN, wn, 0.4, 0.6)
+sb = s4["bands"][0]
+box("Metal2", db[0], sb[1], sb[2], sb[3])
+xD = s4["act"][2] + 1.0
+route(bias, 2, (sb[2], centre(sb)[1]), (xD, centre(sb)[1]), (xD, YR), (centre(db2)[0], YR))
+
+# VB1: MR3A drain, MR11 and MR12 gates
+v1 = bias.band([replica["XMR3A"]["stripes"][1]], yN, wn, 0.7, 0.95)
+xL = xg - 1.0
+stack(xB1, centre(v1)[1], 2, 3)
+wire(2, xB1, centre(v1)[1], v1[2], centre(v1)[1])
+g1 = [replica[n]["pin"](centre(replica[n]["gate"])[0]) for n in ("XMR11", "XMR12")]
+for p in g1:
+    stack(*p, 1, 2)
+route(bias, 2, (g1[1][0], g1[1][1]), (xL, g1[1][1]), (xL, centre(v1)[1]))
+
+# VB3: MR3A and MR3B gates, MR3B drain
+a, b = replica["XMR3A"], replica["XMR3B"]
+box("Metal1", a["gate"][0], a["gate"][1], b["gate"][2], b["gate"][3])
+s = b["stripes"][1]
+box("Metal1", b["gate"][2] - 0.1, yN + wn + 0.21, s[2], yN + wn + 0.47)
+box("Metal1", s[0], yN + wn - 0.1, s[2], yN + wn + 0.47)
+xq, yq = a["pin"]((a["gate"][2] + b["gate"][0]) / 2)
+y3 = yN + wn + 2.0
+wire(1, xq, yq, xq, y3)
+stack(xq, y3, 1, 2)
+wire(2, xq, y3, xB3, y3)
+stack(xB3, y3, 2, 3)
+
+# ---- Bias: bypass caps and the HG switch ---------------------------------------
+x, y = plate("XCB1", xD + 2.0, yP)
+c1 = tab(bias, x - 13.0, y, 0, 1)
+x, y = plate("XCB3", x + 2.5, yP)
+c3 = tab(bias, x - 13.0, y, 0, 1)
+for (xc, yc), xs, k in ((c1, xB1, 0), (c3, xB3, 1)):
+    ys = yc + 1.8 + 1.5 * k
+    stack(xs, ys, 3, 4)
+    route(bias, 4, (xs, ys), (xc, ys), (xc, yc))
+    stack(xc, yc, 4, 5)
+
+sh = bias.mos("XSH", W - 6.0, yN, [(1, 0.2, 0.8)], bus=0, cell=cell)
+box("Metal1", sh["bus"][0], yN - 1.6, sh["bus"][2], yN - 0.4)
+tp = bias.ptap(sh["act"][0] - 2.0, sh["act"][2] + 0.3, yN - 2.08)
+sink(tp[0] + 0.5, centre(tp)[1])
+hb = sh["bands"][0]
+route(bias, 2, (hb[2], centre(hb)[1]), (centre(dh2)[0], centre(hb)[1]), centre(dh2))
+stack(*centre(dh2), 1, 2)
+
+# ---- Bias: sink gate line and follower level -----------------------------------
+# MN2 and MN0 as one finger pair
+mn = bias.mos("XMN0", 33.0, yN, [], bus=1, cell=cell,
+              params={"w": "%gu" % (2 * um(BIAS["XMN0"][2]["w"])), "ng": "2"})
+assert BIAS["XMN2"][2] == BIAS["XMN0"][2], "MN0 and MN2 differ, so they cannot share a finger pair"
+bias.part(cell, "XMN2")
+s = mn["stripes"][1]
+box("Metal1", s[0], yN - 1.6, s[2], yN - 0.4)
+tp = bias.ptap(mn["act"][0] - 0.3, mn["act"][2] + 0.3, yN - 2.08)
+sink(tp[0] + 0.4, centre(tp)[1])
+
+# NREF: MN0 drain and gate, the PN0 straps, RBN
+s = mn["stripes"][2]
+nb = bias.band([s], yN, mn["wf"], 0.1, 0.9)
+box("Metal1", mn["gate"][2] - 0.1, yN + mn["wf"] + 0.21, s[2], yN + mn["wf"] + 0.47)
+box("Metal1", s[0], yN + mn["wf"] - 0.1, s[2], yN + mn["wf"] + 0.47)
+xn, yn = outlet(fixed_row, "XPN0", mn["act"][2] + 1.2, left=True)
+route(bias, 2, (xn, yn), (xn, centre(nb)[1]), (centre(nb)[0], centre(nb)[1]))
+xr = centre(mn["gate"])[0]
+xp, yp = mn["pin"](xr)
+(lo, hi), rbn = bias.resistor("XRBN", cell, xr, yp + 0.9)
+box("Metal1", xr - 0.2, yp, xr + 0.2, centre(lo)[1])
+
+# VBN: RBN to CBN
+x, y = plate("XCBN", 2.0, yP + 1.0)
+vbn = tab(bias, x, centre(hi)[1], 1, 0)
+stack(*vbn, 1, 5)
+wire(1, vbn[0], vbn[1], centre(hi)[0], vbn[1])
+
+# VBF: MN2 drain and RBF
+(lo, hi), rbf = bias.resistor("XRBF", cell, 30.5, yN - 1.2)
+s = mn["stripes"][0]
+box("Metal1", hi[0], hi[1], s[0] + 0.1, hi[3])
+box("Metal1", lo[0], YV, lo[2], lo[3])
+stack(centre(lo)[0], YV, 1, 2)
+vbf = centre(hi)
+stack(*vbf, 1, 3)
+
+# SR: PSR straps to RS and the pin
+xs = F0 - 1.5
+stack(*outlet(fixed_row, "XPSR", xs, left=True), 2, 3)
+stack(xs, YR, 2, 3)
+wire(2, centre(sr2)[0], YR, xs, YR)
+
+# ---- Bias: pins ----------------------------------------------------------------
+YTop = yP + tracking_row["wf"] + 3.0
+for net, (x, y) in (("VBN", vbn), ("VBF", vbf), ("SR", (xs, YR)), ("PR", pr_gate), ("PT", pt_gate),
+                    ("ST", (xST, YT)), ("VB1", (xB1, centre(v1)[1])), ("VB3", (xB3, y3))):
+    wire(3, x, y, x, YTop)
+    label(net, 3, x, YTop)
+for net, m in (("ATT", s4), ("HG", sh)):
+    x, y = m["pin"](centre(m["gate"])[0])
+    stack(x, y, 1, 3)
+    wire(3, x, y, x, YTop)
+    label(net, 3, x, YTop)
+
+bias.finish("bias_layout.png", size=(1000, 260))
