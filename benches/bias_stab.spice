@@ -17,6 +17,7 @@ Xmatch  vdd 0 rfin vo hg att vbn vbf match
 Xref    vdd 0 iref sr_in st_in pr pt reference
 Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf bias
 Xbuffer vdd 0 vo load vbn vbf buffer
+Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st 0 wires
 
 * probes, plus terminal on the amplifier input side
 Vir sr_in sr dc 0 ac 0

@@ -17,6 +17,7 @@ Xmatch  vdd 0 rfin x hg att vbn vbf match
 Xref    vdd 0 iref sr st pr pt reference
 Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf bias
 Xbuffer vdd 0 vo load vbn vbf buffer
+Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st 0 wires
 
 * probe, plus terminal on the follower side
 * The port is either the 50 ohm source or left open (1 Tohm).

@@ -7,10 +7,28 @@
 .include bias.spice
 .include buffer.spice
 
+* wires between the blocks, from the floorplan at 0.1 fF/um
+* The loop benches open the top level and place these wires themselves.
+.subckt wires RFIN VO RFOUT VB1 VB3 VBN VBF PR PT SR ST VSS
+XWRFIN  RFIN  VSS cparasitic c=9f                   ; 85 um, pad to the core and on to the match
+XWVO    VO    VSS cparasitic c=14f                  ; 135 um over the match to the buffer
+XWRFOUT RFOUT VSS cparasitic c=3f                   ; 30 um to the pad
+XWVB1   VB1   VSS cparasitic c=10f                  ; 100 um up from the bias
+XWVB3   VB3   VSS cparasitic c=10f
+XWVBN   VBN   VSS cparasitic c=25f                  ; 250 um to the match and the buffer
+XWVBF   VBF   VSS cparasitic c=25f
+XWPR    PR    VSS cparasitic c=12f                  ; 120 um between reference and bias
+XWPT    PT    VSS cparasitic c=12f
+XWSR    SR    VSS cparasitic c=12f
+XWST    ST    VSS cparasitic c=12f
+.ends wires
+
 .subckt coaxpga RFIN RFOUT HG ATT T1 T2 T3 IREF VDD VSS
 Xcore   VDD VSS RFIN G3 VO HG ATT VB1 VB3 T1 T2 T3 D core
 Xmatch  VDD VSS RFIN VO HG ATT VBN VBF match
 Xref    VDD VSS IREF SR ST PR PT reference
 Xbias   VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF bias
 Xbuffer VDD VSS VO RFOUT VBN VBF buffer
+
+Xwires  RFIN VO RFOUT VB1 VB3 VBN VBF PR PT SR ST VSS wires
 .ends coaxpga

@@ -24,10 +24,4 @@ XOFF  SG   ATT  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * shunt match, attenuating settings
 XRM   RFIN RM   VSS rppd w=12u l=1.6u                                                       ; 40 ohm
 XSM   RM   ATT  VSS VSS sg13_lv_nmos w=100u l=0.13u ng=10 as=22p ad=19p ps=124u pd=104u     ; 6.5 ohm
-
-* estimated wire loads
-XWG2  G2   VSS cparasitic c=10f
-XWFB  FB   VSS cparasitic c=15f
-XWFS  FS   VSS cparasitic c=10f
-XWFR  FR   VSS cparasitic c=60f                                                             ; 6 pF bottom plate
 .ends match
