@@ -13,7 +13,8 @@ KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all results check test model-test layout signoff pending crossings noise-shares characterize datasheet clean
+.PHONY: all results check test model-test layout signoff pending crossings budget noise-shares characterize \
+        datasheet clean
 
 all: results
 
@@ -51,7 +52,7 @@ results: $(VENV)/.installed layout
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/results
 	@echo
 	@$(VENV)/bin/python -m measurement.results --spec build/results/spec --corner $(CORNERS) \
-	    --view "extracted core"
+	    --view "every block extracted"
 
 # ---- Test command ------------------------------------------------------------
 check: test model-test layout signoff pending
@@ -84,7 +85,22 @@ crossings: $(VENV)/.installed layout
 	-signoff sim sim/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	@echo
 	@$(VENV)/bin/python -m measurement.results --spec build/crossings/spec --corner $(CROSSINGS) \
-	    --view "extracted core"
+	    --view "every block extracted"
+
+# The thin rows with the blocks extracted one at a time, from all schematic to all drawn.
+# A missed row still leaves its figures, so only a run without a result stops it.
+STAGES := none core core,buffer core,buffer,match core,buffer,match,reference,bias
+budget: $(VENV)/.installed layout
+	@for stage in $(STAGES); do \
+	    defs=$$(echo $$stage | tr ',' ' ' | sed 's/none//' | \
+	            awk '{for (i = 1; i <= NF; i++) printf " -D %s=build/gds/%s.gds", $$i, $$i}'); \
+	    echo "== extracted: $$stage"; \
+	    signoff sim sim/budget.toml ac noise modes --corner ss_cold,tt_hot_lv_bcs $$defs \
+	        --out build/budget/$$stage > build/budget.$$stage.log 2>&1; \
+	    grep -q '^Not a sign-off' build/budget.$$stage.log || { echo "no result: $$stage"; exit 1; }; \
+	    grep -E '^(ac|noise|modes) (ss_cold|tt_hot_lv_bcs):|^row (s11|nf|settling|gain_top_2g5_mismatch)' \
+	        build/budget.$$stage.log | cut -c1-160; \
+	done
 
 # Noise shares device by device, which need the core's schematic.
 noise-shares: $(VENV)/.installed

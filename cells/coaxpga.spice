@@ -13,14 +13,14 @@
 XWRFIN  RFIN  VSS cparasitic c=9f                   ; 85 um, pad to the core and on to the match
 XWVO    VO    VSS cparasitic c=14f                  ; 135 um over the match to the buffer
 XWRFOUT RFOUT VSS cparasitic c=3f                   ; 30 um to the pad
-XWVB1   VB1   VSS cparasitic c=10f                  ; 100 um up from the bias
-XWVB3   VB3   VSS cparasitic c=10f
-XWVBN   VBN   VSS cparasitic c=25f                  ; 250 um to the match and the buffer
-XWVBF   VBF   VSS cparasitic c=25f
-XWPR    PR    VSS cparasitic c=12f                  ; 120 um between reference and bias
-XWPT    PT    VSS cparasitic c=12f
-XWSR    SR    VSS cparasitic c=12f
-XWST    ST    VSS cparasitic c=12f
+XWVB1   VB1   VSS cparasitic c=23f                  ; 230 um from the bias up to the core
+XWVB3   VB3   VSS cparasitic c=23f
+XWVBN   VBN   VSS cparasitic c=15f                  ; 150 um to the match and the buffer
+XWVBF   VBF   VSS cparasitic c=15f
+XWPR    PR    VSS cparasitic c=16f                  ; 160 um along the reference and the bias
+XWPT    PT    VSS cparasitic c=16f
+XWSR    SR    VSS cparasitic c=16f
+XWST    ST    VSS cparasitic c=16f
 .ends wires
 
 .subckt coaxpga RFIN RFOUT HG ATT T1 T2 T3 IREF VDD VSS

@@ -8,9 +8,9 @@ coaxpga crossings
 
 Beside the seven corners of the sign-off run, every bench was run once at the crossings of the
 specification's ranges that no corner covers. The crossings are simulated by ``make crossings``
-(``signoff sim sim/crossings.toml`` with no mismatch samples), outside CI, with the core
-extracted from its layout and the other blocks as schematics. Every figure below comes from
-that run on the circuit of this release.
+(``signoff sim sim/crossings.toml`` with no mismatch samples), outside CI, with every block
+extracted from its layout and the wires between the blocks as estimated loads. Every figure
+below comes from that run on the circuit of this release.
 
 1. Crossings
 ============
@@ -73,141 +73,143 @@ here are for information.
      - ff_hot_wcs
      - Unit
    * - Gain, setting 1, 1.5 GHz (transient)
-     - 9.68
-     - 10.27
-     - 9.84
+     - 9.57
+     - 10.21
+     - 9.83
      - 11.22
-     - 11.20
+     - 11.26
      - dB
    * - Gain, setting 1, 1.5 GHz
-     - 9.85
-     - 10.31
-     - 9.89
-     - 11.26
+     - 9.76
+     - 10.24
+     - 9.87
      - 11.25
+     - 11.30
      - dB
    * - Gain, setting 2, 1.5 GHz
-     - 2.99
-     - 3.94
-     - 3.22
-     - 4.91
-     - 4.93
+     - 3.19
+     - 4.19
+     - 3.50
+     - 5.21
+     - 5.25
      - dB
    * - Gain, setting 3, 1.5 GHz
-     - -3.57
-     - -2.72
-     - -3.33
-     - -1.61
-     - -1.51
+     - -3.41
+     - -2.50
+     - -3.09
+     - -1.35
+     - -1.23
      - dB
    * - Gain, setting 4, 1.5 GHz
-     - -10.12
-     - -9.31
-     - -9.86
-     - -8.20
-     - -8.08
+     - -9.96
+     - -9.10
+     - -9.62
+     - -7.94
+     - -7.79
      - dB
    * - Gain, setting 1, 2.5 GHz
-     - 8.98
-     - 9.47
-     - 8.39
-     - 10.18
-     - 9.53
+     - 8.91
+     - 9.43
+     - 8.43
+     - 10.25
+     - 9.66
      - dB
    * - Step 1 to 2, 1.5 GHz
-     - 6.86
-     - 6.37
-     - 6.66
-     - 6.35
-     - 6.32
+     - 6.57
+     - 6.06
+     - 6.38
+     - 6.04
+     - 6.05
      - dB
    * - Step 2 to 3, 1.5 GHz
-     - 6.57
-     - 6.65
-     - 6.55
-     - 6.52
-     - 6.44
+     - 6.60
+     - 6.69
+     - 6.58
+     - 6.56
+     - 6.48
      - dB
    * - Step 3 to 4, 1.5 GHz
      - 6.55
-     - 6.60
+     - 6.59
      - 6.53
      - 6.59
      - 6.56
      - dB
    * - Largest step error, 0.3 to 2.5 GHz
-     - 0.89
-     - 0.77
-     - 0.90
-     - 0.66
-     - 0.66
+     - 0.76
+     - 0.81
+     - 0.80
+     - 0.71
+     - 0.70
      - dB
    * - Largest S11, all settings
-     - -8.64
-     - -8.55
-     - -8.65
-     - -8.23
-     - -8.40
+     - -8.45
+     - -8.35
+     - -8.47
+     - -8.06
+     - -8.24
      - dB
    * - Largest NF, setting 1
-     - 3.32
-     - 3.28
-     - 4.70
-     - 3.23
-     - 4.53
+     - 3.34
+     - 3.31
+     - 4.72
+     - 3.25
+     - 4.55
      - dB
    * - IIP3, setting 4
-     - 19.74
-     - 20.67
-     - 19.76
-     - 19.93
-     - 19.98
+     - 19.04
+     - 20.63
+     - 19.25
+     - 19.84
+     - 19.73
      - dBm
    * - Largest supply power
-     - 13.84
-     - 17.88
-     - 13.25
-     - 18.36
-     - 16.83
+     - 14.88
+     - 19.30
+     - 14.34
+     - 19.85
+     - 18.28
      - mW
    * - Smallest phase margin
-     - 72.92
-     - 71.97
-     - 70.66
-     - 65.73
-     - 60.69
+     - 74.43
+     - 73.56
+     - 72.32
+     - 67.57
+     - 62.46
      - deg
    * - Smallest phase margin, bias loops
-     - 78.38
-     - 73.17
-     - 76.11
-     - 70.62
-     - 71.91
+     - 77.34
+     - 71.49
+     - 74.71
+     - 68.64
+     - 69.87
      - deg
    * - Settling after a change of setting
-     - 1.33
-     - 0.97
-     - 0.93
+     - 1.34
+     - 0.98
+     - 0.94
      - 0.95
      - 0.97
      - us
    * - Smallest saturation margin
-     - 48.57
-     - 78.37
-     - -39.69
-     - 49.55
-     - -76.40
+     - 35.63
+     - 88.07
+     - -49.33
+     - 38.68
+     - -87.25
      - mV
 
 3. Findings
 ===========
 
 Every locked row that holds at every corner is met at all five crossings. The tightest are S11
-at ff_cold_wcs (-8.23 dB against -8 dB, in setting 2) and NF at ff_hot_lv (4.70 dB against
-5 dB).
+at ff_cold_wcs (-8.06 dB against -8 dB, in setting 2) and NF at ff_hot_lv (4.72 dB against
+5 dB). With every block drawn, S11 at ff_cold_wcs lost 0.17 dB against the run with the core
+alone extracted (-8.23 dB), mostly to the match's own wiring and to the wire from the core to
+the match.
 
 The saturation margin of the project's own headroom row goes negative fast and hot: the VB1
-replica cascode MR3A reaches -39.7 mV at ff_hot_lv and -76.4 mV at ff_hot_wcs, in setting 1.
-It is finding B4 of the design review. M1's current moves by 0.3% there and no row of the
-specification moves, so the case is kept here and under the unmet headroom row in
-signoff/pending, and is not a corner of the sign-off run.
+replica cascode MR3A reaches -49.3 mV at ff_hot_lv and -87.2 mV at ff_hot_wcs, in setting 1.
+It is finding B4 of the design review. No row of the specification moves there, so the case is
+kept here and under the unmet headroom row in signoff/pending, and is not a corner of the
+sign-off run.

@@ -12,9 +12,9 @@ tracks the rsil load, were reviewed again in the same way. Each finding is kept 
 failing case, its severity, the fix as built or the reason for none, and the test or run that
 covers it. In sections 1 and 2 the figures come from the schematic of the first circuit, in the
 sign-off run of ``make check`` at tt unless another corner is named. In sections 3 to 5 they come
-from the sign-off run of ``make check`` on the present circuit, with the core extracted from its
-layout, unless the schematic is named. Sign-off prints such rows as met "on the schematic"
-because the other blocks stay schematic; the core's netlist in that run is the Magic extraction.
+from the sign-off runs of the release with the core alone drawn, with the core extracted from its
+layout, unless the schematic is named. In sections 6 to 8 they come from ``signoff sim`` and
+``signoff run`` on the present circuit with every block extracted, unless another view is named.
 
 1. Review of the plan
 =====================
@@ -306,3 +306,259 @@ The reviewer found no fault in the start-up of both loops (supply ramps of 1 ns,
 with the new bias (63 deg or more over 14 corners), in the IREF pin's compliance (0.31 to
 0.39 V on the pin), in the ladder ground switch under the legal and the illegal codes, and in
 the CPU time of a whole sign-off run.
+
+6. Review of the release with the core drawn
+============================================
+
+The release with the core drawn, the model and the datasheet was read as netlists, layout,
+benches and sign-off logs, and run again at cases that CI does not run. The plans for drawing
+the other blocks and for the two modes of a G.hn receiver were read against it. The findings are
+listed in the table below. Those of the 75 ohm mode, power-down and the model's low-frequency
+term (E5, E6, D1, D2, D5) are left to that work, and each is named as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 31 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - E1
+     - Step error under another mismatch draw: at ss_hot step 1 to 2 was 6.90 dB at 1.5 GHz and
+       the step error 1.22 dB. Thirty samples of another draw gave a sigma of 0.127 dB and mean
+       plus three sigma of 1.60 dB.
+     - serious
+     - C_c from 15 to 17 units (k1 up about 4%): step 1 to 2 is 6.18 dB at tt and 6.63 dB at
+       ss_hot. A row of the project's own, step_3sigma, judges mean plus three sigma of 30
+       samples at ss_hot and ss_cold. Budget in section 7.
+     - Row step_3sigma: 1.29 dB at ss_hot, 1.21 dB at ss_cold.
+   * - E2
+     - The cost of CI: 174 CPU-minutes with the core alone drawn, 97% of it in tran, modes,
+       model, twotone and the model's planted fault.
+     - serious
+     - The long benches rebuilt for speed, each shown equal to its old deck (README, section 4).
+       The model's step row and its fault moved to the short bench model_steps. The tracking
+       mirror set moved to 52 um unit fingers (28 fingers instead of 113) and the fixed set to
+       24 um.
+     - .ci/run on a clean clone, CPU time in the README.
+   * - E3
+     - Margins that drawing the rest would take: S11 0.43 dB, NF 0.15 dB, top gain under
+       mismatch 0.10 dB, settling 0.09 us.
+     - moderate
+     - Match, buffer, reference and bias drawn; the buffer's follower narrowed to 180 um at
+       7 mA to unload VO (finding C1). Budgets in section 7.
+     - Rows s11 (-8.28 dB), nf (4.88 dB), gain_top_2g5_mismatch (7.14 dB), settling (1.43 us).
+   * - E4
+     - The documents gave 36 ladder units where layout/core.py drew 39.
+     - minor
+     - Every count and area in the documents is the print of a script or a run, named beside
+       it. The ladder now holds 41 units (9, 7, 8 and 17).
+     - ``make layout`` prints the ladder and each block's size.
+   * - E5
+     - The model reads the top setting's fall below 0.7 GHz as gain (0.42 dB from 0.7 to
+       0.3 GHz at tt, 0.24 dB of it from the output high-pass).
+     - moderate
+     - Open, with the model's low-frequency term.
+     - Row model_agree: 0.39 dB at ff_cold.
+   * - E6
+     - A 75 ohm port gives S11 of -6.2 dB in setting 2 at tt.
+     - moderate
+     - Open, with the 75 ohm mode.
+     - None yet.
+   * - D1
+     - From 75 ohm no shunt resistor reaches -8 dB in settings 2 to 4 against about 1.05 pF on
+       RFIN.
+     - serious
+     - Open, with the 75 ohm mode and a budget of RFIN's capacitance.
+     - None yet.
+   * - D2
+     - A power-down current read from the bench's supply includes the fixture's 100 uA.
+     - serious
+     - Open, with power-down.
+     - None yet.
+   * - D3
+     - The PMOS mirror sets to be interdigitated spanned two cells, and merging the cells
+       would hide SR and ST, where the bias loops are broken.
+     - serious
+     - PDR and PDT moved into the bias. Reference and bias are two leaf cells drawn by
+       layout/bias.py, with PR and PT as ports between them.
+     - signoff/bias.toml: both cells DRC-clean and matched. Row bias_loops: 68.1 deg at
+       ff_cold.
+   * - D4
+     - model_agree and npr both read the bench named model, so a split saves only the fault's
+       run, and the modes bench needs its tone throughout.
+     - serious
+     - model keeps its name and whole fit; model_steps carries model_step and the fault. The
+       modes bench runs its two changes from their own operating points at 0.3 GHz. The
+       extracted cost was measured once the buffer was drawn (214 s a corner at tt) and at
+       the end.
+     - Fault m1_copy_from_tracking_pmos caught by model_step (2.98 dB at ff_cold).
+   * - D5
+     - The modes add long runs at every corner.
+     - serious
+     - Open, with the modes.
+     - None yet.
+
+The minor points were kept as follows. .ci/run counts one verdict for every configuration in
+signoff/. Each drawn block's own row reads nets only. M2, S_F and S_M keep their fingers. The
+patch of the model's fault was made again on the new bias, and the circuit fault moved to the
+top level (match_hg_on_t1), because a slip inside a drawn block fails LVS first.
+
+7. Budgets of the thin rows
+===========================
+
+The step error at the corners where step 1 to 2 is largest is budgeted below from the sign-off
+run of ``make check``. The nominal error is the largest step error over the band without
+mismatch, and the three-sigma part is the row's own statistic less the mean of its samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Nominal step error
+     - Mean plus three sigma
+     - Three sigma
+     - Margin to 1.5 dB
+   * - ss_hot
+     - 0.90 dB (step 1 to 2, 0.85 GHz)
+     - 1.29 dB
+     - 0.36 dB
+     - 0.21 dB
+   * - ss_cold
+     - 0.76 dB
+     - 1.21 dB
+     - 0.39 dB
+     - 0.29 dB
+   * - ff_cold
+     - 1.02 dB (step 2 to 3, 0.3 GHz)
+     - 1.04 dB over ten samples
+     - 0.01 dB
+     - 0.46 dB
+
+The other four rows were run by ``make budget`` with the blocks extracted one at a time. Top
+gain and NF are at tt_hot_lv_bcs, S11 and settling at ss_cold, where each is worst. The first
+line is every block schematic, with the wires between the blocks; the last is every block
+extracted, the view of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 14 14 16
+
+   * - Blocks extracted
+     - Top gain, 2.5 GHz
+     - Lowest of ten samples
+     - NF
+     - S11
+     - Settling
+   * - none
+     - 8.31 dB
+     - 7.87 dB
+     - 4.55 dB
+     - -10.29 dB
+     - 1.43 us
+   * - core
+     - 8.06 dB
+     - 7.80 dB
+     - 4.79 dB
+     - -8.67 dB
+     - 1.43 us
+   * - core, buffer
+     - 7.54 dB
+     - 7.28 dB
+     - 4.81 dB
+     - -8.73 dB
+     - 1.43 us
+   * - core, buffer, match
+     - 7.42 dB
+     - 7.27 dB
+     - 4.88 dB
+     - -8.28 dB
+     - 1.43 us
+   * - every block
+     - 7.43 dB
+     - 7.14 dB
+     - 4.88 dB
+     - -8.28 dB
+     - 1.43 us
+   * - margin
+     - 0.43 dB
+     - 0.14 dB
+     - 0.12 dB
+     - 0.28 dB
+     - 0.07 us
+
+The core's extraction takes 1.6 dB of S11 and the match's another 0.45 dB, and the buffer's
+takes 0.5 dB of top gain at 2.5 GHz through the load on VO. The mismatch spread of the top gain
+grows once reference and bias are drawn, because every extracted finger of a mirror draws its
+own mismatch. Settling is set by R_B1 and the bench's 100 pF and does not move with the drawing.
+Every margin is positive, and none was left to a block not yet drawn.
+
+8. Review of the plan for the drawn blocks
+==========================================
+
+The changed plan (step re-centring, finger counts of reference and bias, floorplan and wire
+loads, the cuts of CI's cost) was reviewed before the new blocks were finished, by a reviewer
+who had only the specification, the architecture and the plan, and who ran the design on a
+snapshot with the core and then the buffer extracted. The findings are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 31 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - C1
+     - Top gain at 2.5 GHz under mismatch fails once the buffer is drawn: at tt_hot_lv_bcs the
+       nominal fell from 7.50 to 7.36 dB, and with wire loads that fit the drawn core (VO 18 fF,
+       RFIN 10 fF) one of ten samples reached 6.97 dB.
+     - serious
+     - The buffer's follower loads VO through C_AB. It was narrowed from 240 um to 180 um and
+       its current raised from 6 to 7 mA (sink 250 um), for +0.20 dB at tt_hot_lv_bcs and
+       16.7 mW at tt. A follower of 320 um at 8 mA lost 0.14 dB instead.
+     - Row gain_top_2g5_mismatch: 7.14 dB, the lowest of ten samples, every block extracted.
+   * - C2
+     - The floorplan's wire lengths do not fit the drawn core: RFIN and VO leave the core at
+       its transistor end, so a match on the far side needs 100 to 150 um more of each.
+     - moderate
+     - The match sits at the core's transistor end, and the loads come from the floorplan in
+       the README (RFIN 85 um, VO 135 um).
+     - Sign-off run with those loads: S11 -8.28 dB at ss_cold.
+   * - C3
+     - A tone held off saves no steps while the maximum step stays 20 ps, and the modes tone at
+       0.3 GHz saves none at a 40 ps maximum step.
+     - moderate
+     - tran takes steps up to 1 ns before the tone and trtol=1 under it; modes takes 200 ps
+       steps.
+     - README, section 4: tran 138 s to 16 s and modes 182 s to 63 s at tt, each figure equal
+       to the old deck's.
+   * - C4
+     - The plan gave no CI total, and its cuts as written would leave about 180 CPU-minutes.
+     - serious
+     - Each bench's time is measured over its corners from the run folders, and the whole of
+       CI on a clean clone.
+     - README, section 4.
+   * - C5
+     - Settling keeps 0.08 us at ss_cold, and the allowed change of a rebuilt deck (0.03 us)
+       would take 40% of it.
+     - minor
+     - The modes deck was kept only because it gives the old figure within 0.01 us at ss_cold
+       (1.41 against 1.42 us).
+     - Row settling: 1.43 us at ss_cold.
+   * - C6
+     - The mismatch share of step 1 to 2 is over the architecture's 0.3 dB at three sigma:
+       sigma 0.135 to 0.151 dB at ss_hot over four seeds and 0.174 dB at ss_cold.
+     - minor
+     - None built. The total row holds with 0.21 dB, and larger replicas would cost bias
+       current and the replicas' own headroom at 1.08 V.
+     - Row step_3sigma: 1.29 dB at ss_hot.
+
+The reviewer found E1 closed by the plan (mean plus three sigma 1.29 to 1.36 dB at ss_hot over
+four seeds and 1.31 dB at ss_cold), NF held with the buffer drawn (4.85 dB at tt_hot_lv_bcs),
+and the drawn buffer leaving S11 as it was.

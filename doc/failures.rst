@@ -110,6 +110,31 @@ The failures of the circuit are listed in the table below, with their cause and 
        grows at slow corners, where S4 at a 1.08 V gate has a higher on-resistance.
      - The ladder was recounted to 9, 7, 8 and 15 units. A 450 um S4 flattened step 1 to 2
        by 0.1 dB but cost 0.15 dB of top gain, and was not kept.
+   * - 15
+     - The buffer's C_O as one 115 um cap_cmim failed DRC (MIM.g, at most 5625 um2 for one
+       MIM).
+     - The kit limits the area of a single MIM device.
+     - C_O is four units of 57.5 um, drawn as a 2 x 2 array on one Metal5 plate.
+   * - 16
+     - A buffer follower of 320 um at 8 mA lowered the top gain at 2.5 GHz by 0.15 dB at tt
+       (core and buffer extracted), although it raised it at 1.5 GHz.
+     - MB's gate capacitance hangs on VO through C_AB (about 200 fF at GB with a 240 um
+       follower), and VO's pole near 3.3 GHz sets the loss at 2.5 GHz.
+     - MB is 180 um at 7 mA (sink 250 um): +0.20 dB at tt_hot_lv_bcs, 16.7 mW at tt.
+   * - 17
+     - The buffer missed its budget of -2.5 dB from VO into the load at 2.5 GHz by about
+       0.6 dB on the schematic, and the match's follower missed -2.4 dB by about 1.8 dB.
+     - The budgets left out the body effect and the output conductances of the followers.
+     - No change to the circuit, because the top-gain and S11 rows hold with every block
+       drawn. The blocks' own rows hold them to their schematic figures less what the drawing
+       may take (-3.6 and -4.8 dB).
+   * - 18
+     - The tracking mirror in 52 um unit fingers moved MP2's saturation margin at ss_hot from
+       +5.7 mV to -6.0 mV.
+     - MP2 sits under VB3 with under 30 mV to spare at 1.08 V. The cause of the 12 mV was not
+       traced further; the wider fingers and the 3% shorter RT are the two changes between
+       the runs.
+     - None; the headroom row was already open. See section 3.
 
 2. Bench and tool traps
 =======================
@@ -185,6 +210,24 @@ The traps below were met in the benches, each with its cause and fix.
      - ``signoff run --only faults`` removed the sign-off run that the datasheet is drawn from.
      - Every ``signoff run`` empties build/signoff/NAME first, with --only too.
      - ``make datasheet`` is run after a whole ``make check``.
+   * - 13
+     - A trial buffer with 25 um sink fingers gave -64 dB of gain in ``signoff sim``.
+     - The layout script had drawn the new fingers into a short, and ``signoff sim`` does not
+       run LVS before it simulates the extraction.
+     - A changed layout is checked with ``signoff run signoff/BLOCK.toml`` before its figures
+       are believed. The sink kept 10 um fingers.
+   * - 14
+     - ``make budget`` stopped after its first stage.
+     - ``signoff sim`` exits non-zero when a row is missed, and the budget's corners miss
+       rows that hold at tt only.
+     - The target stops only on a run that printed no result.
+   * - 15
+     - Every resistor body of the extracted blocks sits on a floating net of its own, tied off
+       by a 1e15 ohm resistor (27.6 fF for RL in the core).
+     - Magic extracts the body region apart from both terminals. The kit's rsil and rppd
+       models carry their own body capacitance (postsim=0), so it is counted once, in the
+       model.
+     - None needed. The floating nets load nothing.
 
 3. Rows still missed
 ====================
@@ -220,7 +263,9 @@ the first circuit's schematic, attempt 4 on the present circuit with the core ex
        at ss_hot and 28 mV at ss_cold (MP2 under VB3). At ff, 85 C the VB1 replica cascode
        MR3A reaches -40 mV (1.08 V) and -76 mV (1.32 V, wcs).
 
-The best figure is 5.7 mV at ss_hot, from the sign-off run of ``make check``. At 1.08 V the
+The best figure was 5.7 mV at ss_hot, from the sign-off run of the release with the core alone
+drawn. With the tracking mirror in 52 um unit fingers and every block extracted it is -6.0 mV
+there (MP2), from the sign-off run of ``make check`` (failure 18 of section 1). At 1.08 V the
 M3 replica diode and the drain level put VB3 near 0.9 V, which leaves the PMOS copy under it
 about 0.2 V, and fast and hot the low-voltage cascode leaves Vgs1 - vdss1 - vdss3 for two
 devices. A 100 mV margin on every device would take a cascode gate that does not come from a

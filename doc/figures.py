@@ -39,6 +39,7 @@ CHARACTERIZE = ROOT / "build" / "characterize"
 FIGURES      = ROOT / "doc" / "figures"
 TABLES       = ROOT / "doc" / "tables"
 GENERATOR    = "doc/figures.py"
+SOURCE       = "every block extracted"
 
 CORNERS   = ("tt", "ss_hot", "ff_cold", "ss_cold", "ss_cold_bcs", "ss_hot_bcs", "tt_hot_lv_bcs")
 EXTREMES  = ("ss_hot", "ff_cold")
@@ -137,7 +138,7 @@ def plot_gain_s11(spec, run):
     gain_axis.legend(fontsize=6, loc="lower left")
     s11_axis.text(0.3, -7.6, "tt solid, ss_hot dashed, ff_cold dotted", fontsize=6)
     handle.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(handle, run, "extracted core")
+    footer(handle, run, SOURCE)
     save(handle, "gain_s11.png", run)
 
 
@@ -148,7 +149,7 @@ def plot_nf(spec, run):
         axis.plot(table.scale / 1e9, table.column("nf", complex_values=False), label=corner)
     axis.axhline(5, color="0.5", lw=0.8)
     axis.legend(fontsize=6, ncol=2)
-    finish(handle, axis, ("frequency (GHz)", "NF (dB), setting 1"), None, run, "extracted core",
+    finish(handle, axis, ("frequency (GHz)", "NF (dB), setting 1"), None, run, SOURCE,
            "nf.png")
 
 
@@ -166,21 +167,26 @@ def plot_twotone(spec, run):
     axis.vlines(frequency[band] / 1e9, -160, level, color="tab:blue")
     axis.set_ylim(-140, 0)
     finish(handle, axis, ("frequency (GHz)", "power at the load (dBm)"),
-           "setting 4, two tones of -15 dBm at 1.50 and 1.55 GHz, tt", run, "extracted core",
+           "setting 4, two tones of -15 dBm at 1.50 and 1.55 GHz, tt", run, SOURCE,
            "twotone.png")
 
 
 def plot_settling(spec, run):
-    table = read_table(bench_folder(spec, "modes", "tt") / "modes.txt", scale="time")
-    ends, gains = block_gains(table, 1.5e9, 3)
-    handle, axis = plt.subplots(figsize=SIZE)
-    axis.plot(ends * 1e6, gains, lw=0.8)
-    for change in (0.3, 2.3):
-        axis.axvline(change, color="0.5", lw=0.8)
-    axis.set_ylim(-20, 15)
-    finish(handle, axis, ("time (us)", "gain at 1.5 GHz (dB)"),
-           "code changes from setting 2 to 1 at 0.3 us and back at 2.3 us, tt", run,
-           "extracted core", "settling.png")
+    folder = bench_folder(spec, "modes", "tt")
+    handle, axes = plt.subplots(1, 2, figsize=SIZE)
+    for axis, (name, title) in zip(axes, (("modes21.txt", "setting 2 to 1"),
+                                          ("modes12.txt", "setting 1 to 2"))):
+        table = read_table(folder / name, scale="time")
+        ends, gains = block_gains(table, 0.3e9, 3)
+        axis.plot(ends * 1e6, gains, lw=0.8)
+        axis.axvline(0.02, color="0.5", lw=0.8)
+        axis.set_title(f"{title} at 0.02 us, tt", fontsize=9)
+        axis.set_xlabel("time (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("gain at 0.3 GHz (dB)")
+    handle.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(handle, run, SOURCE)
+    save(handle, "settling.png", run)
 
 
 def plot_npr(spec, run):
@@ -239,7 +245,7 @@ def characteristics(spec, run):
             limit += " (stretch)"
         typical = number(figure(spec, bench, "tt", name)) if "tt" in corners else "-"
         low, high = spread(values)
-        source = "model" if bench == "model" else "extracted core"
+        source = "model" if bench.startswith("model") else SOURCE
         rows.append((row["name"], limit, low, typical, high, row.get("unit", ""), source))
     return table(f"Every row is given below from the {run}, over its seven corners (min and max) "
                  "and at tt (typ). The rows with mismatch samples are in the mismatch section.",
