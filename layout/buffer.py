@@ -13,10 +13,7 @@ from draw import METAL, VIA, Canvas, centre, g, um                   # noqa: E40
 canvas = Canvas("buffer", ("buffer",))
 part, box, wire, stack, label = canvas.part, canvas.box, canvas.wire, canvas.stack, canvas.label
 place, ptap, resistor, join = canvas.place, canvas.ptap, canvas.resistor, canvas.join
-
-
-def mos(name, x, y, bands, bus=None):
-    return canvas.mos(name, x, y, bands, bus, "buffer")
+mos = canvas.mos
 
 
 def sheet(x1, y1, x2, y2, lo, hi):

@@ -12,10 +12,7 @@ from draw import Canvas, centre, extent, um                          # noqa: E40
 canvas = Canvas("match", ("match",))
 part, box, wire, stack, label = canvas.part, canvas.box, canvas.wire, canvas.stack, canvas.label
 place, ptap, resistor, join = canvas.place, canvas.ptap, canvas.resistor, canvas.join
-
-
-def mos(name, x, y, bands, bus=None):
-    return canvas.mos(name, x, y, bands, bus, "match")
+mos = canvas.mos
 
 
 def tab(x, y, dx, dy, via=True):
