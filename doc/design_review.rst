@@ -332,7 +332,9 @@ term (E5, E6, D1, D2, D5) are left to that work, and each is named as open.
      - serious
      - C_c from 15 to 17 units (k1 up about 4%): step 1 to 2 is 6.18 dB at tt and 6.63 dB at
        ss_hot. A row of the project's own, step_3sigma, judges mean plus three sigma of 30
-       samples at ss_hot and ss_cold. Budget in section 7.
+       samples at ss_hot and ss_cold. Budget in section 7. Two other levers were tried and not
+       kept: S4 doubled (RD halved) cost 0.3 dB of top gain at 2.5 GHz through D's
+       capacitance, and a larger copy for VB3 (MP2) pushed MP2 27 mV further into triode.
      - Row step_3sigma: 1.29 dB at ss_hot, 1.21 dB at ss_cold.
    * - E2
      - The cost of CI: 174 CPU-minutes with the core alone drawn, 97% of it in tran, modes,

@@ -41,7 +41,7 @@ that run (tt, ss_hot, ff_cold, ss_cold, ss_cold_bcs, ss_hot_bcs, tt_hot_lv_bcs).
 | Figure | tt, extracted | Worst corner, extracted | Limit | Bench |
 |---|---|---|---|---|
 | Gain, setting 1, 1.5 GHz, transient from zero supply | 10.10 dB | 8.26 dB (ss_cold_bcs) | at least 7 dB | tran |
-| Gain, setting 1, 2.5 GHz | 9.06 dB | 7.43 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
+| Gain, setting 1, 2.5 GHz | 9.06 dB | 7.42 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
 | Gain, setting 1, 2.5 GHz, ten mismatch samples | | 7.14 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
 | Gain, setting 4, 1.5 GHz | -9.27 dB | | -13 to -9 dB at tt | ac |
 | Steps 1 to 2, 2 to 3, 3 to 4, at 1.5 GHz | 6.18, 6.65, 6.57 dB | | | ac |
@@ -73,7 +73,7 @@ block alone at tt, ss_hot and ff_cold, as listed below.
 | signoff/buffer.toml | buffer | buffer gain from VO into the load at 2.5 GHz, -3.53 dB (at least -3.6 dB) |
 | signoff/bias.toml | reference, bias | input-pair current set by VB1 and VB3, 3.80 to 4.89 mA (3.25 to 6 mA) |
 
-Four planted faults are caught in that run. The match's HG pin wired to T1 at the top level
+Four planted faults are caught in the sign-off runs of `make check`. The match's HG pin wired to T1 at the top level
 fails the S11 row (-0.57 dB at ss_cold). The PMOS copy for the M1 replica pasted from the
 tracking PMOS fails the model's step row (2.98 dB at ff_cold). A ladder unit drawn on the wrong
 tap fails the core's LVS, and the buffer sink's gate strapped to VBF fails the buffer's LVS.
@@ -105,8 +105,9 @@ it. In the match M2 sits beside its sink MS, and in the buffer MB beside its sin
 reference each OTA's input pair and load pair are interdigitated with end dummies. In the bias
 the two PMOS mirror sets are rows of interdigitated unit fingers with end dummies, and the
 replica stack sits beside MR3B. Every large capacitor has its bottom plate on the node that its
-schematic line names second. Extraction gives each finger its own device: the five blocks hold
-about 250 MOS devices in every simulation.
+schematic line names second. Extraction gives each finger its own device, so the extracted netlists of the sign-off run hold
+245 MOS devices in every simulation: 102 in the core, 30 in the match, 43 in the buffer, and 22
+and 48 in the reference and the bias, whose end dummies are among them.
 
 The top level is not drawn. It keeps estimated loads on the wires between the blocks
 (cells/coaxpga.spice, subcircuit wires, at 0.1 fF per um), from the floorplan below. The core's
@@ -164,18 +165,37 @@ verdict and signoff/pending, and closes with a line `N passed, N failed` that co
 cases and the sign-off runs as one more. It fails when any configuration in signoff/ gives no
 verdict or says FAIL or ERROR.
 
-CI_TIME_LINE
+On 8 cores `.ci/run` took 5 min 29 s on a clean clone with an empty HOME and shared/ beside
+it, and 34.8 CPU-minutes (user 33 min 59 s plus sys 48 s of `time bash .ci/run`), 329 s of the
+wall time in `make check`. On 2 cores the same CPU time needs at least 17.4 minutes of CI's 120 (estimated, not run). Measured early, once
+the buffer was drawn, the benches of the whole amplifier took 214 s at tt with the core and the
+buffer extracted (`signoff sim`, two runs at a time). In the sign-off run of this CI run, with
+every block extracted and eight runs at a time, tt takes 287 s, ten mismatch samples of the ac
+bench among them.
 
 The time of each bench over its corners in the sign-off run of coaxpga is given below, in
 seconds, from the file times of each run's own folder (`python3 -m measurement.cost
-build/signoff/coaxpga/spec`); each run is one single-threaded ngspice or command, and the
+build/signoff/coaxpga/spec`). Each run is one single-threaded ngspice or command, and the
 samples count towards their corner.
 
-BENCH_TABLE
+| bench | ff_cold | ss_cold | ss_cold_bcs | ss_hot | ss_hot_bcs | tt | tt_hot_lv_bcs | total |
+|---|---|---|---|---|---|---|---|---|
+| ac | 21 | 71 | 25 | 49 | 20 | 20 | 19 | 225 |
+| bias_stab | 6 | 8 | 8 | 4 | 5 | 6 | 5 | 41 |
+| headroom | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 14 |
+| model | 112 | 114 | 113 | 110 | 112 | 112 | 111 | 783 |
+| model_steps | 2 | 3 | 3 | 2 | 2 | 2 | 2 | 16 |
+| modes | 51 | 54 | 51 | 56 | 53 | 79 | 65 | 409 |
+| noise | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 6 |
+| power |  |  |  |  |  | 5 |  | 5 |
+| stab | 6 | 7 | 8 | 4 | 6 | 5 | 5 | 41 |
+| tran | 29 | 31 | 29 | 31 | 30 | 27 | 27 | 205 |
+| twotone | 27 | 28 | 29 | 29 | 28 | 28 | 28 | 197 |
+| all |  |  |  |  |  |  |  | 1943 |
 
 The long benches were rebuilt for speed without changing what their rows measure. Each new deck
-was run beside the old one on the same circuit (core and buffer extracted, the other blocks
-schematic) at tt and at its row's worst corner, as listed below.
+was run beside the old one on the same circuit (core extracted, the other blocks schematic, the
+buffer without its estimated loads) at tt and at its row's worst corner, as listed below.
 
 | Bench | Change | tt, old and new | Worst corner, old and new | Time at tt, old and new |
 |---|---|---|---|---|
