@@ -28,11 +28,6 @@ ALWAYS = [("buffer", "XMB"), ("buffer", "XMSB"), ("gain_stage", "XM3"),
 TOP_GAIN = [("gain_stage", "XM1"), ("match", "XM2"), ("match", "XMS"),
             ("bias", "XMR11"), ("bias", "XMR12")]
 
-# Cells of the top level, with the level that holds each of them
-PARENT = {"gain_stage": ("core", "XSTAGE"), "core": ("coaxpga", "XCORE"),
-          "match": ("coaxpga", "XMATCH"), "reference": ("coaxpga", "XREF"),
-          "bias": ("coaxpga", "XBIAS"), "buffer": ("coaxpga", "XBUFFER")}
-
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -59,16 +54,23 @@ def subcircuits(root):
     return found
 
 
+def parents(cells):
+    """{cell: (the cell that holds it, its instance there)}"""
+    return {model: (cell, instance) for cell, (_, instances) in cells.items()
+            for instance, (_, model, _) in instances.items() if model in cells}
+
+
 def bench_node(cells, cell, net):
     """The node of the bench deck (or a probe path inside the DUT) that NET of CELL is."""
     dut_nodes = DUT.lower().split()[1:-1]
+    holder = parents(cells)
     while cell != "coaxpga":
         ports, _ = cells[cell]
-        parent, instance = PARENT[cell]
+        parent, instance = holder[cell]
         if net not in ports:
             path = [instance.lower()]
             while parent != "coaxpga":
-                parent, above = PARENT[parent]
+                parent, above = holder[parent]
                 path.insert(0, above.lower())
             return "xdut." + ".".join(path) + "." + net
         net = cells[parent][1][instance][0][ports.index(net)]
