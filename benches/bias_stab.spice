@@ -8,15 +8,17 @@ Vcatt catt 0 0
 Vct1  ct1  0 0
 Vct2  ct2  0 0
 Vct3  ct3  0 0
+Vcz75 cz75 0 0
+Vcpd  cpd  0 0
 
 Vs src 0 dc 0
 
 * the top level, with both loops opened between the bias copies and the reference
-Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 d core
-Xmatch  vdd 0 rfin vo hg att vbn vbf match
-Xref    vdd 0 iref sr_in st_in pr pt reference
-Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf bias
-Xbuffer vdd 0 vo load vbn vbf buffer
+Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 d pd core
+Xmatch  vdd 0 rfin vo hg att vbn vbf z75 pd match
+Xref    vdd 0 iref sr_in st_in pr pt pd reference
+Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf pd bias
+Xbuffer vdd 0 vo load vbn vbf pd buffer
 Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st 0 wires
 
 * probes, plus terminal on the amplifier input side

@@ -20,7 +20,7 @@ Ibf  vbf  0    100u
 XRload load 0 0 rsil w=2u l=27.3u
 Cload  load 0 150f
 
-Xdut vdd 0 vo load vbn vbf buffer
+Xdut vdd 0 vo load vbn vbf 0 buffer
 
 .control
 op

@@ -20,3 +20,7 @@ Batt att 0 v = v(vdd)*v(catt)
 Bt1  t1  0 v = v(vdd)*v(ct1)
 Bt2  t2  0 v = v(vdd)*v(ct2)
 Bt3  t3  0 v = v(vdd)*v(ct3)
+
+* port select and power-down, held on cz75 and cpd
+Bz75 z75 0 v = v(vdd)*v(cz75)
+Bpd  pd  0 v = v(vdd)*v(cpd)

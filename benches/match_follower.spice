@@ -23,7 +23,7 @@ Vs    src  0 0
 Vrfin bias 0 0.5
 Rrfin bias rfin 100k
 
-Xdut vdd 0 rfin vo hg att vbn vbf match
+Xdut vdd 0 rfin vo hg att vbn vbf 0 0 match
 
 .control
 op

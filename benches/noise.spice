@@ -1,4 +1,4 @@
-* coaxpga noise figure at top gain
+* coaxpga noise figure at top gain, from 50 and 75 ohm
 .include $ROOT/cells/coaxpga.spice
 .include $ROOT/benches/fixture.spice
 
@@ -8,30 +8,41 @@ Vcatt catt 0 0
 Vct1  ct1  0 0
 Vct2  ct2  0 0
 Vct3  ct3  0 0
+Vcz75 cz75 0 0
+Vcpd  cpd  0 0
 
 Vs src 0 0 ac 1
 
-Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
+Xdut rfin load hg att t1 t2 t3 z75 pd iref vdd 0 coaxpga
 
 .control
-noise v(load) vs lin 45 0.3g 2.5g 1
-setplot noise1
+set wr_singlescale
+set wr_vecnames
 
 * noise factor against a 290 K source
 * The port resistor is noiseless, so inoise holds the added noise alone. An instance temp on a
 * plain resistor is read as a rise over the circuit temperature by this ngspice.
-let source = 4*1.380649e-23*290*50
-let factor = 1 + inoise_spectrum^2/source
-let nf = 10*log10(factor)
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt nf
-let nf_max_db = vecmax(nf)
-echo "nf_max_db = $&nf_max_db"
-let last = length(frequency) - 1
-let nf_2g5_db = nf[last]
-let nf_0g3_db = nf[0]
-echo "nf_2g5_db = $&nf_2g5_db"
-echo "nf_0g3_db = $&nf_0g3_db"
+foreach ohms 50 75
+  alter rport $ohms
+  if $ohms eq 75
+    alter vcz75 dc=1
+    set suffix = _z75
+  else
+    set suffix = ""
+  end
+  noise v(load) vs lin 45 0.3g 2.5g 1
+  setplot previous
+  let source = 4*1.380649e-23*290*$ohms
+  let factor = 1 + inoise_spectrum^2/source
+  let nf = 10*log10(factor)
+  wrdata noise{$suffix}.txt nf
+  let nf_max = vecmax(nf)
+  let last = length(frequency) - 1
+  let nf_2g5 = nf[last]
+  let nf_0g3 = nf[0]
+  echo "nf_max{$suffix}_db = $&nf_max"
+  echo "nf_2g5{$suffix}_db = $&nf_2g5"
+  echo "nf_0g3{$suffix}_db = $&nf_0g3"
+end
 .endc
 .end

@@ -8,10 +8,12 @@ Vcatt catt 0 0
 Vct1  ct1  0 0
 Vct2  ct2  0 0
 Vct3  ct3  0 0
+Vcz75 cz75 0 0
+Vcpd  cpd  0 0
 
 Vs src 0 dc 0
 
-Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
+Xdut rfin load hg att t1 t2 t3 z75 pd iref vdd 0 coaxpga
 
 .save v(vdd) i(vdd)
 

@@ -8,19 +8,22 @@ Vcatt catt 0 0
 Vct1  ct1  0 0
 Vct2  ct2  0 0
 Vct3  ct3  0 0
+Vcz75 cz75 0 0
+Vcpd  cpd  0 0
 
 Vs src 0 dc 0
 
 * the top level, with the loop opened between the gain stage and the follower
-Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 d core
-Xmatch  vdd 0 rfin x hg att vbn vbf match
-Xref    vdd 0 iref sr st pr pt reference
-Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf bias
-Xbuffer vdd 0 vo load vbn vbf buffer
+Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 d pd core
+Xmatch  vdd 0 rfin x hg att vbn vbf z75 pd match
+Xref    vdd 0 iref sr st pr pt pd reference
+Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf pd bias
+Xbuffer vdd 0 vo load vbn vbf pd buffer
 Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st 0 wires
 
 * probe, plus terminal on the follower side
-* The port is either the 50 ohm source or left open (1 Tohm).
+* The port is the 50 ohm source or left open (1 Tohm), then the 75 ohm source or open with
+* the 75 ohm match selected.
 Vi x vo dc 0 ac 1
 Ii 0 x  dc 0 ac 0
 
@@ -44,8 +47,25 @@ while setting le 4
     alter vct3 dc=1
   end
 
-  foreach port 50 1e12
-    alter rport $port
+  foreach case 1 2 3 4
+    if $case eq 1
+      alter rport 50
+      alter vcz75 dc=0
+      set name = matched
+    end
+    if $case eq 2
+      alter rport 1e12
+      set name = open
+    end
+    if $case eq 3
+      alter rport 75
+      alter vcz75 dc=1
+      set name = matched_z75
+    end
+    if $case eq 4
+      alter rport 1e12
+      set name = open_z75
+    end
 
     * voltage injection, then current injection
     alter vi ac=1
@@ -61,11 +81,7 @@ while setting le 4
     let i1 = {$voltage_run}.i(vi)
     let v2 = {$current_run}.v(x)
     let i2 = {$current_run}.i(vi)
-    if $port eq 50
-      wrdata stab_setting{$&setting}_matched.txt v1 i1 v2 i2
-    else
-      wrdata stab_setting{$&setting}_open.txt v1 i1 v2 i2
-    end
+    wrdata stab_setting{$&setting}_{$name}.txt v1 i1 v2 i2
   end
   let setting = setting + 1
 end

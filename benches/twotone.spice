@@ -8,12 +8,14 @@ Vcatt catt 0 1
 Vct1  ct1  0 0
 Vct2  ct2  0 0
 Vct3  ct3  0 1
+Vcz75 cz75 0 0
+Vcpd  cpd  0 0
 
 * two tones of -15 dBm available each
 Vs1 tone 0   0 sin(0 0.11247 1.50g)
 Vs2 src  tone 0 sin(0 0.11247 1.55g)
 
-Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
+Xdut rfin load hg att t1 t2 t3 z75 pd iref vdd 0 coaxpga
 
 .save v(port) v(load)
 .options method=gear reltol=1e-4

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * bias.spice   bias copies and replica stacks
 *-------------------------------------------------------------------------------
-.subckt bias VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF
+.subckt bias VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF PD
 
 * fixed mirror set, 24 um unit fingers
 XPDR  PR   PR   VDD VDD sg13_lv_pmos w=48u l=0.5u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u   ; 100 uA
@@ -39,6 +39,18 @@ XMR3B VB3  VB3  DB  VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u
 XRD   DB   DH   VSS rsil w=1u l=130u                                                         ; D near 0.25 V, follows the reference voltage
 XSH   DH   HG   VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XS4R  DB   ATT  VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u        ; S4 at 1/15
+
+* power-down
+* Each gate line is driven to its off rail, so no copy or replica is left to leak down a
+* slowly discharging diode, and VB1 also empties the port's DC block through R_B1.
+XPN   PDB  PD   VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPP   PDB  PD   VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUR   PR   PDB  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUT   PT   PDB  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDN   VBN  PD   VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD1   VB1  PD   VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u        ; with R_B1, 0.1 us on the port's 100 pF
+XD3   VB3  PD   VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDD   DR   PD   VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; DR as D in the core
 
 * bypass
 XCB1  VB1  VSS  cap_cmim w=26u l=26u

@@ -23,12 +23,12 @@ XWSR    SR    VSS cparasitic c=16f
 XWST    ST    VSS cparasitic c=16f
 .ends wires
 
-.subckt coaxpga RFIN RFOUT HG ATT T1 T2 T3 IREF VDD VSS
-Xcore   VDD VSS RFIN G3 VO HG ATT VB1 VB3 T1 T2 T3 D core
-Xmatch  VDD VSS RFIN VO HG ATT VBN VBF match
-Xref    VDD VSS IREF SR ST PR PT reference
-Xbias   VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF bias
-Xbuffer VDD VSS VO RFOUT VBN VBF buffer
+.subckt coaxpga RFIN RFOUT HG ATT T1 T2 T3 Z75 PD IREF VDD VSS
+Xcore   VDD VSS RFIN G3 VO HG ATT VB1 VB3 T1 T2 T3 D PD core
+Xmatch  VDD VSS RFIN VO HG ATT VBN VBF Z75 PD match
+Xref    VDD VSS IREF SR ST PR PT PD reference
+Xbias   VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF PD bias
+Xbuffer VDD VSS VO RFOUT VBN VBF PD buffer
 
 Xwires  RFIN VO RFOUT VB1 VB3 VBN VBF PR PT SR ST VSS wires
 .ends coaxpga

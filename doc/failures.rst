@@ -270,3 +270,42 @@ M3 replica diode and the drain level put VB3 near 0.9 V, which leaves the PMOS c
 about 0.2 V, and fast and hot the low-voltage cascode leaves Vgs1 - vdss1 - vdss3 for two
 devices. A 100 mV margin on every device would take a cascode gate that does not come from a
 replica stack fed from VDD.
+
+S11 from 75 ohm in the attenuating settings
+-------------------------------------------
+
+S11 of at most -8 dB from a 75 ohm source is missed in settings 2 to 4, in every view. The
+shunt match (R_M and S_M, near 46.5 ohm) is left bare against the capacitance on RFIN, which
+is 1.04, 0.90 and 0.80 pF in settings 2 to 4 at tt with the core and buffer extracted and
+the other blocks schematic (ac, v(rfin) column). From 75 ohm at 2.5 GHz, no shunt resistor
+gives -8 dB against more than about 0.80 pF. The attempts are listed in the table below,
+each from ``signoff sim`` with the ac bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Attempt
+     - Result
+   * - 1
+     - Shunt resistor R_M changed from 40 ohm to 27.5 ohm and to 65 ohm (core extracted).
+     - S11 in setting 2 reads -5.90 and -6.26 dB against -6.38 dB with 40 ohm. The 46.5 ohm
+       shunt already sits at the best value for 75 ohm (75 ohm over sqrt(1 + (R w C)^2)),
+       so the mode has no switch of its own in the shunt.
+   * - 2
+     - The bias switch S_B1 moved behind R_B1, away from RFIN, and S_F halved to 30 um
+       (every block schematic).
+     - 28 fF less in setting 2. S11 in setting 2 from -7.42 to -7.54 dB, setting 3 from
+       -7.96 to -8.09 dB, setting 4 from -8.62 to -8.75 dB.
+   * - 3
+     - Bound: attempt 2 with the open feedback branch (C_F) removed as well, which leaves the
+       attenuator, M1 and the shunt on RFIN (every block schematic).
+     - 0.78 pF in setting 2 and S11 of -7.67 dB there, before any wiring. Extraction adds
+       0.20 to 0.27 pF on RFIN, so setting 2 stays near -6.6 dB drawn.
+
+Setting 2 keeps X and the Miller load of M3 through C_c on RFIN (0.35 pF of its 0.84 pF on
+the schematic), and M1's gate adds 0.32 pF in every setting. Both carry the function of the
+amplifier, and an inductor-less match cannot tune them out, so the row stays pending with
+its best figure. The top setting, where the active feedback sets a resistive input, meets
+-8 dB from 75 ohm and has its own row.

@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measurement import MeasurementError  # noqa: E402
-from measurement.ac import setting_curves, summarize  # noqa: E402
+from measurement.ac import PORTS, setting_curves, summarize  # noqa: E402
 from measurement.results import bench_figures  # noqa: E402
 from measurement.settle import block_gains  # noqa: E402
 from measurement.table import read_table  # noqa: E402
@@ -47,6 +47,7 @@ SETTINGS  = (1, 2, 3, 4)
 SIZE      = (6.4, 3.6)
 STYLES    = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
 COLORS    = {1: "tab:blue", 2: "tab:orange", 3: "tab:green", 4: "tab:red"}
+MODE_BENCHES = ("powerdown", "wakeup", "twotone_z75")
 
 
 class DatasheetError(Exception):
@@ -119,18 +120,19 @@ def save(figure_handle, name, run):
 
 # ---- Plots ----------------------------------------------------------------------
 
-def plot_gain_s11(spec, run):
+def plot_gain_s11(spec, run, ohms=50.0):
+    suffix = PORTS[ohms]
     handle, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=SIZE)
     for corner in ("tt", *EXTREMES):
         folder = bench_folder(spec, "ac", corner)
         for setting in SETTINGS:
-            table = read_table(folder / f"ac{setting}.txt", scale="frequency")
-            gain, s11 = setting_curves(table)
+            table = read_table(folder / f"ac{setting}{suffix}.txt", scale="frequency")
+            gain, s11 = setting_curves(table, ohms)
             label = f"setting {setting}" if corner == "tt" else None
             gain_axis.plot(table.scale / 1e9, gain, STYLES[corner], color=COLORS[setting],
                            label=label)
             s11_axis.plot(table.scale / 1e9, s11, STYLES[corner], color=COLORS[setting])
-    for axis, title in ((gain_axis, "gain (dB)"), (s11_axis, "S11 (dB)")):
+    for axis, title in ((gain_axis, "gain (dB)"), (s11_axis, f"S11 (dB), {ohms:g} ohm port")):
         axis.set_xlabel("frequency (GHz)")
         axis.set_title(title, fontsize=9)
         axis.grid(alpha=0.3)
@@ -139,7 +141,7 @@ def plot_gain_s11(spec, run):
     s11_axis.text(0.3, -7.6, "tt solid, ss_hot dashed, ff_cold dotted", fontsize=6)
     handle.tight_layout(rect=(0, 0.04, 1, 1))
     footer(handle, run, SOURCE)
-    save(handle, "gain_s11.png", run)
+    save(handle, f"gain_s11{suffix}.png", run)
 
 
 def plot_nf(spec, run):
@@ -227,10 +229,14 @@ def spread(values, digits=2):
     return number(min(values), digits), number(max(values), digits)
 
 
-def characteristics(spec, run):
+def is_mode_row(row):
+    return row["name"].endswith("_z75") or row["figure"].split(".")[0] in MODE_BENCHES
+
+
+def characteristics(spec, run, modes=False):
     rows = []
     for row in limits():
-        if "samples" in row:
+        if "samples" in row or is_mode_row(row) != modes:
             continue
         bench, name = row["figure"].split(".")
         corners = row.get("corners", CORNERS)
@@ -247,9 +253,14 @@ def characteristics(spec, run):
         low, high = spread(values)
         source = "model" if bench.startswith("model") else SOURCE
         rows.append((row["name"], limit, low, typical, high, row.get("unit", ""), source))
-    return table(f"Every row is given below from the {run}, over its seven corners (min and max) "
-                 "and at tt (typ). The rows with mismatch samples are in the mismatch section.",
-                 ("row", "limit", "min", "typ", "max", "unit", "source"), rows)
+    if modes:
+        caption = (f"The rows of the 75 ohm mode and of power-down are given below from the {run}, "
+                   "over the corners of each row (min and max) and at tt (typ).")
+    else:
+        caption = (f"Every row of the 50 ohm mode is given below from the {run}, over its seven "
+                   "corners (min and max) and at tt (typ). The rows with mismatch samples are in "
+                   "the mismatch section.")
+    return table(caption, ("row", "limit", "min", "typ", "max", "unit", "source"), rows)
 
 
 def per_setting(spec, run, characterisation):
@@ -309,18 +320,23 @@ def mismatch(spec, run):
 
 def model_parameters(spec, run):
     rows = []
-    for setting in SETTINGS:
-        values = {key: [figure(spec, "model", c, f"fit_{key.format(s=setting)}") for c in CORNERS]
-                  for key in ("gain{s}_db", "pole{s}_ghz", "iip3_{s}_dbm", "noise{s}_nv")}
-        cells = []
-        for key, series in values.items():
-            cells += [number(series[0]), "{} to {}".format(*spread(series))]
-        rows.append((setting, *cells))
-    header = ("setting", "gain typ", "gain range", "pole typ", "pole range", "IIP3 typ",
-              "IIP3 range", "noise typ", "noise range")
+    keys = ("gain{s}_db", "pole{s}_ghz", "shelf_zero{s}_ghz", "shelf_pole{s}_ghz", "noise{s}_nv")
+    for ohms, suffix in PORTS.items():
+        for setting in SETTINGS:
+            name = f"{setting}{suffix}"
+            cells = []
+            for key in keys:
+                series = [figure(spec, "model", c, f"fit_{key.format(s=name)}") for c in CORNERS]
+                cells += [number(series[0]), "{} to {}".format(*spread(series))]
+            rows.append((setting, f"{ohms:g}", *cells))
+    header = ("setting", "port", "gain typ", "gain range", "pole typ", "pole range", "zero typ",
+              "zero range", "shelf typ", "shelf range", "noise typ", "noise range")
+    iip3 = [figure(spec, "model", c, "fit_iip3_4_dbm") for c in CORNERS]
     return table(f"Model parameters fitted at each corner of the {run}: gain (dB), pole (GHz), "
-                 "the intercept of the cubic term (dBm) and the input noise density at the port "
-                 "(nV/sqrt(Hz)).", header, rows)
+                 "the shelf's zero and pole (GHz) and the input noise density at the port "
+                 "(nV/sqrt(Hz)). The cubic term is fitted in setting 4 of the 50 ohm mode alone, "
+                 f"with an intercept of {number(iip3[0], 1)} dBm at tt "
+                 "({} to {} dBm over the corners).".format(*spread(iip3, 1)), header, rows)
 
 
 def characterisation_run(run_folder):
@@ -370,12 +386,14 @@ def main():
         spec = SIGNOFF / "spec"
         run = run_name(SIGNOFF)
         plot_gain_s11(spec, run)
+        plot_gain_s11(spec, run, 75.0)
         plot_nf(spec, run)
         plot_twotone(spec, run)
         plot_settling(spec, run)
         plot_npr(spec, run)
 
         write_table("characteristics.rst", characteristics(spec, run), run)
+        write_table("modes.rst", characteristics(spec, run, modes=True), run)
         characterisation = characterisation_run(CHARACTERIZE)
         write_table("settings.rst", per_setting(spec, run, characterisation),
                     f"{run} and the {characterisation[2]}")

@@ -85,10 +85,10 @@ stack(x, YI, 1, 2)
 
 
 # ---- Reference: one OTA loop ---------------------------------------------------
-def loop(gx, pair, load, out, cap, tail):
-    """PMOS pair, NMOS load pair and output NMOS left to right from gx, its cap to the left.
-    tail is the x of the tail resistor's end, or None for one just right of the loop.
-    Returns the nets' pin points."""
+def loop(gx, pair, load, out, cap, down, tail):
+    """PMOS pair, NMOS load pair and output NMOS left to right from gx, its cap to the left,
+    the power-down NMOS down between them. tail is the x of the tail resistor's end, or None
+    for one just right of the loop. Returns the nets' pin points."""
     yN, yP = 12.5, 26.0
     cell = "reference"
     a, b = pair
@@ -154,8 +154,11 @@ def loop(gx, pair, load, out, cap, tail):
     d2 = ref.mos(load[0], lp["act"][2] + 0.42, yN, [], cell=cell, params={"w": wl, "ng": "1"})
     for m in (d1, d2):
         tie(ref, m, True)
-    box("Metal1", mt["bus"][0], yN - 1.6, d2["act"][2], yN - 0.4)
-    ptap = ref.ptap(mt["act"][0] - 0.3, d2["act"][2] + 0.3, yN - 2.08)
+    xc = gx - CAP
+    pd = ref.mos(down, xc + 1.2, yN, [(1, 0.1, 0.9)], bus=0, cell=cell)
+    box("Metal1", pd["bus"][0], yN - 1.6, d2["act"][2], yN - 0.4)
+    ptap = ref.ptap(pd["act"][0] - 0.3, d2["act"][2] + 0.3, yN - 2.08)
+    got["free"] = d2["act"][2] + 0.3
     xv = d2["act"][2] - 1.0
     stack(xv, centre(ptap)[1], 1, 4)
     wire(4, xv, centre(ptap)[1], xv, centre(pt)[1], w=0.6)
@@ -177,10 +180,17 @@ def loop(gx, pair, load, out, cap, tail):
     xm, ym = mt["pin"](centre(mt["gate"])[0])
     stack(xm, ym, 1, 2)
     route(ref, 2, (xg, centre(gb)[1]), (xg, yP + 0.27 * wf), (gr[0], yP + 0.27 * wf))
-    xc = gx - CAP
     tx, ty = tab(ref, xc, ym, 1, 0)
     stack(tx, ty, 2, 5)
     route(ref, 2, (tx, ty), (xg, ym), (xg, centre(gb)[1]))
+
+    # power-down: drain up to GR, gate left to a Metal4 drop
+    db = pd["bands"][0]
+    wire(2, centre(db)[0], centre(db)[1], centre(db)[0], ym)
+    xp, yp = pd["pin"](pd["fingers"][0])
+    got["PD"] = (pd["act"][0] - 0.4, yp)
+    box("Metal1", got["PD"][0] - 0.2, yp - 0.2, xp, yp + 0.2)
+    stack(*got["PD"], 1, 4)
 
     # cap, bottom plate to the strip
     cw, cl = um(REF[cap][2]["w"]), um(REF[cap][2]["l"])
@@ -207,19 +217,51 @@ def loop(gx, pair, load, out, cap, tail):
 
 
 gx = centre(tsr)[0] + 1.0
-r = loop(gx, ("XPAR", "XPBR"), ("XNAR", "XNBR"), "XMTR", "XCR", centre(tsr)[0])
+r = loop(gx, ("XPAR", "XPBR"), ("XNAR", "XNBR"), "XMTR", "XCR", "XDR", centre(tsr)[0])
 cw = um(REF["XCT"][2]["w"])
-t = loop(r["right"] + 2 * CAP + cw, ("XPAT", "XPBT"), ("XNAT", "XNBT"), "XMTT", "XCT", None)
+t = loop(r["right"] + 2 * CAP + cw, ("XPAT", "XPBT"), ("XNAT", "XNBT"), "XMTT", "XCT", "XDT",
+         None)
 
 # RTT ends under the tracking loop's tail
 span = centre(tsr)[0] - centre(vdd1)[0] + um(REF["XRTT"][2]["l"]) - um(REF["XRTR"][2]["l"])
 (vdd2, tst), _ = ref.resistor("XRTT", "reference", t["tail"] - span, LANE[1], rot=1)
 assert abs(centre(tst)[0] - t["tail"]) < 0.01 and vdd2[0] > tsr[2] + 2.0, "RTT misplaced"
-for end in (vdd1, vdd2):
-    box("Metal1", end[0], end[1], end[2], YV)
-    stack(centre(end)[0], YV, 1, 2)
 for x in (centre(tsr)[0], centre(tst)[0]):
     stack(x, LANE[1], 1, 3)
+
+# ---- Reference: power-down -----------------------------------------------------
+YD, YQ = 6.8, YV + 1.0                              # PD track, switch row
+
+
+def switch(name, x, end):
+    """Tail switch PMOS at x over the VDD track: drain down to the resistor end, source and
+    ntap to the track, gate to the PD track"""
+    q = ref.mos(name, x, YQ, [], cell="reference")
+    wq = q["wf"]
+    n = ref.ntap(q["act"][2] + GAP, YQ, wq)
+    box("NWell", q["act"][0] - 0.4, YQ - 0.4, n[2] + 0.5, YQ + wq + 1.0)
+    d, s = q["stripes"]
+    box("Metal1", d[0], YQ - 0.5, d[2], YQ + 0.2)
+    xd = centre(d)[0]
+    route(ref, 1, (centre(end)[0], end[3]), (centre(end)[0], YD + 0.6), (xd, YD + 0.6),
+          (xd, YQ - 0.5))
+    box("Metal1", s[0], YV - 0.2, s[2], YQ + 0.2)
+    box("Metal1", s[0], YV - 0.2, n[2], YV + 0.2)
+    box("Metal1", n[0], YV - 0.2, n[2], n[1] + 0.1)
+    stack(centre(n)[0], YV, 1, 2)
+    xp, yp = q["pin"](centre(q["gate"])[0])
+    stack(xp, yp, 1, 3)
+    wire(3, xp, yp, xp, YD)
+    stack(xp, YD, 2, 3)
+
+
+switch("XQR", centre(vdd1)[0] - 0.2, vdd1)
+switch("XQT", r["free"] + 0.8, vdd2)
+for x, y in (r["PD"], t["PD"]):
+    wire(4, x, y, x, YD)
+    stack(x, YD, 2, 4)
+wire(2, 0.0, YD, t["PD"][0], YD)
+label("PD", 2, 0.2, YD)
 
 # ---- Reference: tracks and pins ------------------------------------------------
 YT = max(r["top"], t["top"]) + 1.5
@@ -404,7 +446,7 @@ sink(centre(tp)[0], centre(tp)[1])
 # DR and DB
 dr = [replica["XMR11"]["stripes"][1], replica["XMR3A"]["stripes"][0],
       replica["XMR12"]["stripes"][1]]
-bias.band(dr, yN, wn, 0.05, 0.3)
+drb = bias.band(dr, yN, wn, 0.05, 0.3)
 db = bias.band([replica["XMR3B"]["stripes"][0]], yN, wn, 0.4, 0.6)
 sb = s4["bands"][0]
 box("Metal2", db[0], sb[1], sb[2], sb[3])
@@ -475,6 +517,7 @@ xr = centre(mn["gate"])[0]
 xp, yp = mn["pin"](xr)
 (lo, hi), rbn = bias.resistor("XRBN", cell, xr, yp + 0.9)
 box("Metal1", xr - 0.2, yp, xr + 0.2, centre(lo)[1])
+vbn_end = hi
 
 # VBN: RBN to CBN
 x, y = plate("XCBN", 2.0, yP + 1.0)
@@ -497,10 +540,106 @@ stack(*outlet(fixed_row, "XPSR", xs, left=True), 2, 3)
 stack(xs, YR, 2, 3)
 wire(2, centre(sr2)[0], YR, xs, YR)
 
+# ---- Bias: power-down, mirror gates -------------------------------------------
+# NMOS on a ptap right of RBN, PMOS over the fixed set's gate line
+yQ = yP + fixed_row["wf"] + 3.0
+row = {}
+x = rbn[2] + 1.0
+for name in ("XDN", "XPN", "XPP", "XUR", "XUT"):
+    row[name] = bias.mos(name, x, yQ, [], bus=0, cell=cell)
+    x = row[name]["act"][2] + (1.9 if name == "XPN" else 0.9)
+xw = row["XPN"]["act"][2] + 0.4
+tp = bias.ptap(row["XDN"]["act"][0] - 0.3, xw - 0.3, yQ - 2.08)
+box("Metal1", row["XDN"]["bus"][0], yQ - 1.6, row["XPN"]["bus"][2], yQ - 0.4)
+sink(centre(tp)[0], centre(tp)[1])
+tall = fixed_row["taps"][-1]
+ptype = [row[n] for n in ("XPP", "XUR", "XUT")]
+box("NWell", xw, yP + fixed_row["wf"] + 1.0, tall[2], yQ + row["XUT"]["wf"] + 1.0)
+box("pSD", ptype[0]["act"][0] - 0.18, yQ - 0.3, ptype[-1]["act"][2] + 0.18,
+    yQ + row["XUT"]["wf"] + 0.3)
+box("Metal1", ptype[0]["bus"][0], yQ - 1.6, tall[2] - 0.1, yQ - 0.4)
+
+# PD on the gate bars of XDN, XPN and XPP
+yG = yQ + row["XDN"]["wf"] + 0.67
+for name in ("XDN", "XPN", "XPP"):
+    m = row[name]
+    box("Metal1", m["gate"][0], m["gate"][1], m["gate"][2], yG + 0.2)
+box("Metal1", row["XDN"]["gate"][0], yG - 0.2, row["XPP"]["gate"][2], yG + 0.2)
+xPD = row["XDN"]["act"][0] - 0.6
+box("Metal1", xPD - 0.2, yG - 0.2, row["XDN"]["gate"][0], yG + 0.2)
+stack(xPD, yG, 1, 3)
+
+# drains: VBN, PDB, PR and PT
+bands = {}
+for name in row:
+    m = row[name]
+    bands[name] = bias.band([m["stripes"][1]], yQ, m["wf"], 0.1, 0.1 + 0.6 / m["wf"])
+yB = centre(bands["XDN"])[1]
+stack(*centre(vbn_end), 1, 2)
+route(bias, 2, centre(bands["XDN"]), (centre(vbn_end)[0], yB), centre(vbn_end))
+box("Metal2", bands["XPN"][0], bands["XPN"][1], bands["XPP"][2], bands["XPP"][3])
+xd = centre(bands["XUR"])[0]
+pr_end = next(m for m in fixed_row["fingers"] if m["name"] == "XPDR")
+pr_end = pr_end["pin"](centre(pr_end["stripes"][1])[0])
+route(bias, 2, (xd, yB), (xd, pr_end[1]), pr_end)
+first = next(m for m in tracking_row["fingers"] if m["name"] != "dummy")
+xt = row["XUT"]["act"][2] + 0.6
+pin = first["pin"](centre(first["gate"])[0])
+stack(*pin, 1, 2)
+route(bias, 2, centre(bands["XUT"]), (xt, yB), (xt, pin[1]), pin)
+
+# PDB to the pull-up gates
+yH = yG + 0.8
+pins = [row[n]["pin"](centre(row[n]["gate"])[0]) for n in ("XUR", "XUT")]
+for p in pins:
+    stack(*p, 1, 2)
+xb = centre(bands["XPP"])[0]
+route(bias, 2, (xb, yB), (xb, yH), (pins[1][0], yH), pins[1])
+wire(2, pins[0][0], pins[0][1], pins[0][0], yH)
+
+# ---- Bias: power-down, replica lines -------------------------------------------
+# row over the replica stacks
+yD = yN + wn + 5.0
+pull = {}
+x = xg - 0.5
+for name in ("XD1", "XD3", "XDD"):
+    pull[name] = bias.mos(name, x, yD, [], bus=0, cell=cell)
+    x = pull[name]["act"][2] + 0.9
+tp = bias.ptap(pull["XD1"]["act"][0] - 0.3, pull["XDD"]["act"][2] + 0.3, yD - 2.08)
+box("Metal1", pull["XD1"]["bus"][0], yD - 1.6, pull["XDD"]["act"][2], yD - 0.4)
+sink(tp[0] + 0.4, centre(tp)[1])
+yMP1 = centre(tracking_row["bands"]["XMP1"])[1]
+d1 = bias.band([pull["XD1"]["stripes"][1]], yD, wn, (yMP1 - yD) / wn - 0.1, (yMP1 - yD) / wn + 0.1)
+wire(2, xB1, yMP1, centre(d1)[0], yMP1)
+d3 = bias.band([pull["XD3"]["stripes"][1]], yD, pull["XD3"]["wf"], 0.25, 0.75)
+stack(xB3, centre(d3)[1], 2, 3)
+wire(2, xB3, centre(d3)[1], centre(d3)[0], centre(d3)[1])
+dd = bias.band([pull["XDD"]["stripes"][1]], yD, pull["XDD"]["wf"], 0.2, 0.8)
+xR = dd[2] + 0.6
+stack(xR, centre(drb)[1], 2, 3)
+stack(xR, centre(dd)[1], 2, 3)
+wire(3, xR, centre(drb)[1], xR, centre(dd)[1])
+wire(2, centre(dd)[0], centre(dd)[1], xR, centre(dd)[1])
+
+# PD to the three gates, and over the tracking set to the pin
+xE = xR + 1.6
+gates = [pull[n]["pin"](centre(pull[n]["gate"])[0]) for n in ("XD1", "XD3")]
+for xp, yp in gates:
+    box("Metal1", xp, yp - 0.2, xE, yp + 0.2)
+    stack(xE, yp, 1, 3)
+g = pull["XDD"]["gate"]
+box("Metal1", g[0], g[1], g[2], gates[1][1])
+yW = yP + tracking_row["wf"] + 1.6
+stack(xE, yW, 2, 3)
+stack(xPD, yW, 2, 3)
+wire(3, xE, gates[1][1], xE, yW)
+wire(2, xPD, yW, xE, yW)
+
 # ---- Bias: pins ----------------------------------------------------------------
 YTop = yP + tracking_row["wf"] + 3.0
 for net, (x, y) in (("VBN", vbn), ("VBF", vbf), ("SR", (xs, YR)), ("PR", pr_gate), ("PT", pt_gate),
-                    ("ST", (xST, YT)), ("VB1", (xB1, centre(v1)[1])), ("VB3", (xB3, y3))):
+                    ("ST", (xST, YT)), ("VB1", (xB1, centre(v1)[1])), ("VB3", (xB3, y3)),
+                    ("PD", (xPD, yG))):
     wire(3, x, y, x, YTop)
     label(net, 3, x, YTop)
 for net, m in (("ATT", s4), ("HG", sh)):

@@ -124,5 +124,55 @@ ym = centre(tops[(0, 0)])[1]
 box("TopMetal1", 0, ym - 4.0, tops[(0, 0)][0] + 2.0, ym + 4.0)
 label("RFOUT", 6, 0.3, ym)
 
+# ---- Power-down clamp --------------------------------------------------------
+# Right of MSB, under the VDD sheet: XPN, then XPP, the n-well tap and the clamp XCGB in one
+# n-well. The PMOS sources face the tap and meet it below the actives.
+YP = YROW + 0.4
+pn = mos("XPN", msb["act"][2] + 2.4, YP, [(1, 0.15, 0.85)])
+pp = mos("XPP", pn["act"][2] + 2.4, YP, [(0, 0.15, 0.45)])
+tall = max(um(BUF[n][2]["w"]) / int(BUF[n][2]["ng"]) for n in ("XPP", "XCGB"))
+nt = canvas.ntap(pp["act"][2] + 0.6, YP, tall)
+cg = mos("XCGB", nt[2] + 0.6, YP, [(1, 0.05, 0.45)])
+box("NWell", pp["act"][0] - 0.6, YP - 0.6, cg["act"][2] + 0.6, YP + tall + 0.6)
+for d in (pp, cg):
+    s = d["stripes"][1 if d is pp else 0]
+    box("Metal1", min(s[0], nt[0]), YP, max(s[2], nt[2]), YP + d["wf"])
+xt, yt = centre(nt)
+stack(xt, yt, 1, 2)
+wire(2, xt, yt, xt, vdd[1] + 0.3)
+
+# XPN's source and substrate to VSS
+s = pn["stripes"][0]
+box("Metal1", s[0], msb["bus"][3] - 0.1, s[2], YP + 0.1)
+ptap(pn["act"][0] - 0.5, pn["act"][2] + 0.5, YROW - 2.08)
+
+# PD on both gates
+xa, ya = pn["pin"](centre(pn["gate"])[0])
+xb, yb = pp["pin"](centre(pp["gate"])[0])
+stack(xa, ya, 1, 2)
+stack(xb, yb, 1, 2)
+wire(2, xa, ya, xa, yb)
+wire(2, xa, yb, xb, yb)
+label("PD", 2, xb, yb)
+
+# PDB: both drains, up to the clamp's gate
+b1, b2 = pn["bands"][0], pp["bands"][0]
+box("Metal2", b1[0], b2[1], b2[2], b1[3])
+xd = centre(b2)[0]
+yd = (b2[1] + b2[3]) / 2
+stack(xd, yd, 2, 4)
+xg, yg = cg["pin"](centre(cg["gate"])[0])
+wire(4, xd, yd, xd, yg)
+stack(xd, yg, 1, 4)
+wire(1, xd, yg, xg, yg)
+
+# GB: the clamp's drain up to C_AB's plate
+b = cg["bands"][0]
+xr, yd = centre(b)[0], (b[1] + b[3]) / 2
+stack(xr, yd, 2, 4)
+wire(4, xr, yd, xr, yc - 0.7)
+stack(xr, yc - 0.7, 4, 5)
+box("Metal5", xr - 0.31, yc - 1.0, xr + 0.31, yc + 0.9)
+
 # ---- Output ------------------------------------------------------------------
 canvas.finish("buffer_layout.png", (900, 580))

@@ -168,21 +168,28 @@ for (r, n), xs in drops.items():
         spine[n].append(y)
     box("Metal3", min(xs) - 0.3, y - TW / 2, xe + 0.2, y + TW / 2)
 
-# ---- Row A: M1, M3, S4 -------------------------------------------------------
+# ---- Row A: M1, M3, S4, SD ---------------------------------------------------
 x0 = XS[SPINES[-1]] + 1.5
 yA = 3.2
 m1 = mos("XM1", x0 + 0.3, yA, [(1, 0.05, 0.35)], bus=0)
 m3 = mos("XM3", m1["act"][2] + 1.2, yA, [(0, 0.05, 0.35), (1, 0.65, 0.95)])
 s4 = mos("XS4", m3["act"][2] + 1.2, yA, [(1, 0.05, 0.35)], bus=0)
+sd = mos("XSD", s4["act"][2] + 1.2, yA, [(1, 0.0, 1.0)], bus=0)
 yg = yA + max(m1["wf"], m3["wf"], s4["wf"]) + 0.67
 
 # D strap and VSS bus
 # D is a port only so that the benches can read the cascode's drain level.
 d = join([m1["bands"][0], m3["bands"][0], s4["bands"][0]])
 label("D", 2, *centre(d))
-box("Metal1", m1["bus"][0], yA - 1.6, s4["bus"][2], yA - 0.4)
-ptap(m1["act"][0], s4["act"][2], yA - 2.08)
+box("Metal2", d[2] - 0.2, d[1], sd["bands"][0][2], d[1] + 0.5)
+box("Metal1", m1["bus"][0], yA - 1.6, sd["bus"][2], yA - 0.4)
+ptap(m1["act"][0], sd["act"][2], yA - 2.08)
 label("VSS", 1, m1["bus"][0] + 0.5, yA - 1.0)
+
+# PD on SD's gate
+pd = sd["pin"](centre(sd["gate"])[0])
+stack(*pd, 1, 2)
+label("PD", 2, *pd)
 
 # RFIN to M1's gates
 xp, yp = m1["pin"](m1["gate"][0] + 0.2)
@@ -243,7 +250,7 @@ label("VDD", 1, *centre(ntap))
 row, x = {"XSB1P": p}, p["act"][2] + 2.4
 for n, cell in (("XSB1", "gain_stage"), ("XS1", "attenuator"), ("XS2", "attenuator"),
                 ("XS3", "attenuator"), ("XS5", "attenuator"), ("XS7", "attenuator"),
-                ("XS6", "attenuator"), ("XSB3", "gain_stage")):
+                ("XS6", "attenuator"), ("XSB3", "gain_stage"), ("XSC3", "gain_stage")):
     row[n] = mos(n, x, yT, [(1, 0.25, 0.75)], bus=0, cell=cell)
     x = row[n]["act"][2] + (3.0 if n in ("XS5", "XSB1") else 1.2)
 yTop = yT + max(v["wf"] for v in row.values())
@@ -296,16 +303,19 @@ for level, gate in enumerate(("T3", "T2")):
     wire(1, pins[0][0], y_wire, pins[-1][0], y_wire)
 
 # VSS: ptap strip to the ring
-pt = ptap(row["XSB1"]["act"][0], row["XSB3"]["act"][2], yw[-1] - 1.6)
-for n in ("XS5", "XS7", "XS6", "XSB3"):
+pt = ptap(row["XSB1"]["act"][0], row["XSC3"]["act"][2], yw[-1] - 1.6)
+for n in ("XS5", "XS7", "XS6", "XSB3", "XSC3"):
     b = row[n]["bus"]
     box("Metal1", b[0], pt[1], b[2], b[3])
 xv, yv = row["XS5"]["act"][2] + 1.5, (pt[1] + pt[3]) / 2
 stack(xv, yv, 1, 5)
 box("Metal5", X[-1], yv - 0.3, xv, yv + 0.3)
 
-# CB3: bypass plate to SB3
+# CB3: bypass plate to SB3 and SC3
+c = row["XSC3"]["bands"][0]
 b = row["XSB3"]["bands"][0]
+box("Metal2", b[2] - 0.4, c[1], c[2], c[3])
+box("Metal2", b[2] - 0.4, c[1], b[2], b[1] + 0.4)
 xw = (b[0] + b[2]) / 2
 stack(xw, (b[1] + b[3]) / 2, 2, 5)
 box("Metal5", xw - 0.3, yc + cl, xw + 0.3, (b[1] + b[3]) / 2)
@@ -321,8 +331,14 @@ for n in ("XSB1", "XS5", "XSB3"):
 wire(2, min(xs), yH, max(xs), yH)
 label("HG", 2, max(xs), yH)
 
+# PD: SC3's gate down the right side to SD's
+xp, yp = row["XSC3"]["pin"](centre(row["XSC3"]["gate"])[0])
+stack(xp, yp, 1, 2)
+wire(2, xp, yp, pd[0], yp)
+wire(2, pd[0], yp, *pd)
+
 # ---- RL, VO, ATT and VDD -----------------------------------------------------
-xL = max(s4["act"][2], xc + cw + 0.6, x) + 3.0
+xL = max(sd["act"][2], xc + cw + 0.6, x) + 3.0
 (lo, hi), rl = resistor("XRL", "gain_stage", xL, yG3)
 
 # VO to RL in Metal3

@@ -72,6 +72,7 @@ YA = 2.5                                       # active bottom of the row
 WF = finger("XSM")                             # finger of the row's tall devices
 YG = YA + WF + 0.67                            # gate pins
 T1, T2 = YG + 1.0, YG + 1.7                    # Metal3 tracks: SG, HG
+T3, T4 = YG + 2.4, YG + 3.1                    # Metal3 tracks: ZB, Z75
 YF = (T1 + T2) / 2                             # FR strap in Metal5
 YR = T2 + 1.1                                  # RFR
 YB = YR + 1.5                                  # MIM bottom of the band
@@ -130,15 +131,32 @@ stack(xh, yh, 1, 2)
 wire(2, xh, yh, xh, T2)
 stack(xh, T2, 2, 3)
 
-# ---- Feedback branch: SF, RF, MS and M2 --------------------------------------
+# ---- Feedback branch: SF, SZP, SZN, RF, RFZ, MS and M2 -----------------------
 # RFR is longer than C_F is wide, so it lies in the channel from its FR end under C_F
-# to its FS end at the row's right end, and SF is placed under the FS end.
-(fr, fs), _ = resistor("XRFR", "match", XIN + 1.05, YR, rot=1)
+# to its FS end at the row's right end, and SF is placed under the FS end. The FS end is
+# pushed as far right as the C_AF tab allows, so that the port switch fits in the row with
+# M2 still under C_AF.
+(fr, fs), _ = resistor("XRFR", "match", XIN + 4.55, YR, rot=1)
 xf = centre(fs)[0]
 sf = mos("XSF", xf - 0.6 - width("XSF"), YA, [(1, 0.05, 0.35), (0, 0.65, 0.95)])
 yfb = YA + 0.2 * WF                            # FB and FS straps
-(rfb, rfs), rf = rotated("XRF", sf["act"][0] - 1.0, yfb,
+yfz = YA + 0.8 * WF                            # FZ strap
+
+# port switch, SZP in its n-well left of SF
+xz = sf["act"][0] - 0.7                        # n-well's right edge
+switch = [(0, 0.05, 0.35), (1, 0.65, 0.95)]
+szp = mos("XSZP", xz - 0.6 - width("XSZP"), YA, switch)
+switch_tap = canvas.ntap(szp["act"][0] - 1.6, YA, szp["wf"])
+box("NWell", switch_tap[0] - 0.5, szp["act"][1] - 0.8, xz, szp["act"][3] + 0.8)
+# The tap's PCell draws nBuLay 0.24 um around its active, and nBuLay must clear other
+# N+ active by 1 um (NBL.e), so SZN is kept 1.4 um from the tap.
+szn = mos("XSZN", switch_tap[0] - 1.5 - width("XSZN"), YA, switch)
+
+# RF low on the FB and FS straps, RFZ above it on the FZ strap, FB ends in line
+(rfb, rfs), rf = rotated("XRF", szn["act"][0] - 1.0, yfb,
                          lambda f: (extent(f)[2], centre(min(f["Metal1"]))[1]))
+(rzb, rzs), _ = rotated("XRFZ", centre(rfb)[0], yfz, lambda f: centre(min(f["Metal1"])))
+box("Metal1", rfb[0], rfb[1], rfb[2], rzb[3])
 ms = mos("XMS", rf[0] - 1.0 - width("XMS"), YA, [(1, 0.05, 0.35)], bus=0)
 m2 = mos("XM2", ms["act"][0] - 1.2 - width("XM2"), YA, [(0, 0.05, 0.35), (1, 0.65, 0.95)])
 
@@ -147,12 +165,17 @@ b = join([m2["bands"][0], ms["bands"][0]])
 box("Metal2", b[2], b[1], rfb[2] + 0.05, b[3])
 vias(rfb, b[1], b[3])
 
-# FS: RF and SF to the RFR end
-b = sf["bands"][0]
+# FS: RF, the switch and SF to the RFR end
+b = join([szn["bands"][0], szp["bands"][0], sf["bands"][0]])
 box("Metal2", rfs[0] - 0.05, b[1], xf + 0.15, b[3])
 vias(rfs, b[1], b[3])
 wire(2, xf, (b[1] + b[3]) / 2, xf, YR)
 stack(xf, YR, 1, 2)
+
+# FZ: RFZ to the switch
+b = join([szn["bands"][1], szp["bands"][1]])
+box("Metal2", rzs[0] - 0.05, b[1], b[0] + 0.2, b[3])
+vias(rzs, b[1], b[3])
 
 # SG and HG gates to their tracks
 xg, yg = ms["pin"](centre(ms["gate"])[0])
@@ -164,6 +187,51 @@ xq, yq = sf["pin"](centre(sf["gate"])[0])
 stack(xq, yq, 1, 2)
 wire(2, xq, yq, xq, T2)
 stack(xq, T2, 2, 3)
+
+# ZB and Z75 gates to their tracks
+xzb, yzb = szn["pin"](centre(szn["gate"])[0])
+stack(xzb, yzb, 1, 2)
+wire(2, xzb, yzb, xzb, T3)
+stack(xzb, T3, 2, 3)
+xzp, yzp = szp["pin"](centre(szp["gate"])[0])
+stack(xzp, yzp, 1, 2)
+wire(2, xzp, yzp, xzp, T4)
+stack(xzp, T4, 2, 3)
+
+# ---- Port select: ZP in its n-well, ZN ---------------------------------------
+top = YA + finger("XZP")
+xn = xs + 2.3                                  # n-well's left edge
+zp = mos("XZP", xn + 2.1, top - finger("XZP"), [(1, 0.6, 0.95)])
+select_tap = canvas.ntap(xn + 0.5, zp["act"][1], zp["wf"])
+box("NWell", xn, zp["act"][1] - 0.8, zp["act"][2] + 0.6, zp["act"][3] + 0.8)
+zn = mos("XZN", zp["act"][2] + 1.3, top - finger("XZN"), [(1, 0.2, 0.9)])
+
+# sources to the rails
+s = zn["stripes"][0]
+box("Metal1", s[0], YA - 1.6, s[2], zn["act"][1] + 0.1)
+s = zp["stripes"][0]
+box("Metal1", select_tap[2] - 0.1, zp["act"][1], s[0] + 0.1, zp["act"][1] + 0.4)
+xt, yt = centre(select_tap)
+stack(xt, yt, 1, 3)
+wire(3, xt, yt, xt, YV)
+
+# ZB: drains out to the right and up to its track
+b = join([zp["bands"][0], zn["bands"][0]])
+xb = zn["act"][2] + 0.8
+box("Metal2", b[2], b[1], xb + 0.2, b[3])
+wire(2, xb, (b[1] + b[3]) / 2, xb, T3)
+stack(xb, T3, 2, 3)
+wire(3, xb, T3, xzb, T3)
+
+# Z75: gates joined in Metal1, down to the pin and up to its track
+xy = xn - 0.8
+yz = (zn["gate"][1] + zn["gate"][3]) / 2
+box("Metal1", xy - 0.2, zn["gate"][1], zn["gate"][2], zn["gate"][3])
+stack(xy, yz, 1, 2)
+wire(2, xy, YP, xy, T4)
+stack(xy, T4, 2, 3)
+wire(3, xy, T4, xzp, T4)
+label("Z75", 2, xy, YP)
 
 # ---- Follower gate: RG2 ------------------------------------------------------
 (vbf, g2), _ = rotated("XRG2", m2["act"][0] - 1.2, YA + WF - 0.6,
@@ -177,6 +245,60 @@ stack(centre(vbf)[0], centre(vbf)[1], 1, 2)
 wire(2, centre(vbf)[0], centre(vbf)[1], centre(vbf)[0], YP)
 label("VBF", 2, centre(vbf)[0], YP)
 
+# ---- Power-down: SGD, PN, then PP, tap and CG2 in one n-well -----------------
+# All sit low in the row, under RG2, with CG2's drain on the G2 riser.
+xg2 = centre(g2)[0]
+cg2 = mos("XCG2", xg2 - 0.4 - width("XCG2"), YA, [(1, 0.15, 0.85)])
+tall = max(finger("XPP"), finger("XCG2"))
+pd_tap = canvas.ntap(cg2["act"][0] - 1.6, YA, tall)
+pp = mos("XPP", pd_tap[0] - 0.6 - width("XPP"), YA, [(0, 0.15, 0.85)])
+box("NWell", pp["act"][0] - 0.6, YA - 0.8, cg2["act"][2] + 0.6, YA + tall + 0.8)
+pn = mos("XPN", pp["act"][0] - 1.3 - width("XPN"), YA, [(1, 0.15, 0.85)])
+sgd = mos("XSGD", pn["act"][0] - 1.2 - width("XSGD"), YA, [(1, 0.15, 0.85)])
+for d, k in ((pp, 1), (cg2, 0)):
+    s = d["stripes"][k]
+    box("Metal1", min(s[0], pd_tap[0]), YA, max(s[2], pd_tap[2]), YA + d["wf"])
+xt, yt = centre(pd_tap)
+stack(xt, yt, 1, 3)
+wire(3, xt, yt, xt, YV)
+for d in (pn, sgd):
+    s = d["stripes"][0]
+    box("Metal1", s[0], YA - 1.6, s[2], d["act"][1] + 0.1)
+
+# G2
+b = cg2["bands"][0]
+box("Metal2", b[0], b[1], xg2 + 0.2, b[3])
+wire(2, xg2, (b[1] + b[3]) / 2, xg2, centre(g2)[1])
+
+# PD: the three gates in Metal3, down to the pin
+ypd = YA + max(d["wf"] for d in (sgd, pn, pp, cg2)) + 1.1
+pins = [d["pin"](centre(d["gate"])[0]) for d in (sgd, pn, pp)]
+for x, y in pins:
+    stack(x, y, 1, 3)
+    wire(3, x, y, x, ypd)
+xpd = sgd["act"][0] - 0.8
+wire(3, xpd, ypd, pins[-1][0], ypd)
+stack(xpd, ypd, 2, 3)
+wire(2, xpd, ypd, xpd, YP)
+label("PD", 2, xpd, YP)
+
+# SG: SGD's drain up to its track
+b = sgd["bands"][0]
+xs2 = sgd["act"][2] + 0.6
+box("Metal2", b[0], b[1], xs2 + 0.2, b[3])
+wire(2, xs2, (b[1] + b[3]) / 2, xs2, T1)
+stack(xs2, T1, 2, 3)
+
+# PDB: both drains, over the tap to CG2's gate
+b = join([pn["bands"][0], pp["bands"][0]])
+xq, yq = cg2["pin"](centre(cg2["gate"])[0])
+ypdb = ypd + 0.8
+xb = (b[0] + b[2]) / 2
+wire(2, xb, (b[1] + b[3]) / 2, xb, ypdb)
+wire(2, xb, ypdb, xq, ypdb)
+wire(2, xq, ypdb, xq, yq)
+stack(xq, yq, 1, 2)
+
 # ---- VDD and VSS -------------------------------------------------------------
 b = m2["bands"][1]
 xd = b[2] - 0.2
@@ -186,6 +308,10 @@ xt, yt = centre(nt)
 stack(xt, yt, 1, 3)
 wire(3, xt, yt, xt, YV)
 wire(3, xt, YV, xd, YV)
+xt, yt = centre(switch_tap)
+stack(xt, yt, 1, 3)
+wire(3, xt, yt, xt, YV)
+wire(3, xd, YV, xt, YV)
 label("VDD", 3, xd, YP)
 
 pt = ptap(sm["act"][0], sf["act"][2], YA - 2.08)

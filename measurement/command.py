@@ -12,9 +12,10 @@ from pathlib import Path
 from . import MeasurementError
 
 SETTINGS = (1, 2, 3, 4)
+PORTS    = (50, 75)
 CODES    = {1: (1, 0, 0, 0, 0), 2: (0, 1, 1, 0, 0), 3: (0, 1, 0, 1, 0), 4: (0, 1, 0, 0, 1)}
-PINS     = ("vchg", "vcatt", "vct1", "vct2", "vct3")
-DUT      = "Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga"
+PINS     = ("vchg", "vcatt", "vct1", "vct2", "vct3", "vcz75", "vcpd")
+DUT      = "Xdut rfin load hg att t1 t2 t3 z75 pd iref vdd 0 coaxpga"
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                         r"unable to open|no such command|too (few|many) parameters", re.I | re.M)
@@ -35,6 +36,13 @@ def top_level(root):
 
 def code_lines(setting):
     return [f"alter {pin} dc={value}" for pin, value in zip(PINS, CODES[setting])]
+
+
+def port_lines(ohms):
+    """The port's resistance and the Z75 pin that selects its match"""
+    if ohms not in PORTS:
+        raise BenchError(f"no match for a {ohms} ohm port")
+    return [f"alter rport {ohms}", f"alter vcz75 dc={int(ohms == 75)}"]
 
 
 def deck(title, root, sources, control):

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
-from .cli import file_list, parser, run, time_list
+from .cli import figure_name, file_list, parser, run, time_list
 from .table import read_table
 from .waveform import resample, tone_phasor, whole_periods
 
@@ -90,6 +90,8 @@ def main(argv=None):
     command.add_argument("--final", type=float, default=0.2e-6,
                          help="window before the next change that sets the final gain, in s")
     command.add_argument("--tolerance", type=float, default=0.1, help="settling band in dB")
+    command.add_argument("--figure", type=figure_name, default="settle",
+                         help="name of the figures, NAME1_us and so on and NAME_us")
 
     def measure(folder, options):
         if len(options.files) == 1:
@@ -104,8 +106,9 @@ def main(argv=None):
             table = read_table(folder / name, scale="time")
             times += settle_times(table, options.freq, changes, options.periods,
                                   options.final, options.tolerance)
-        figures = {f"settle{number}_us": value * 1e6 for number, value in enumerate(times, start=1)}
-        figures["settle_us"] = max(times) * 1e6
+        name = options.figure
+        figures = {f"{name}{number}_us": value * 1e6 for number, value in enumerate(times, start=1)}
+        figures[f"{name}_us"] = max(times) * 1e6
         return figures
 
     return run("settle", command, measure, argv)

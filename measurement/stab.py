@@ -43,6 +43,7 @@ from .table import read_table
 PATTERN   = "stab_*.txt"
 CASE_NAME = re.compile(r"[A-Za-z0-9_]+\Z")
 COLUMNS   = ["v1", "i1", "v2", "i2"]
+PORT_75   = "_z75"                  # cases of the 75 ohm port, kept apart from the locked row
 
 
 def loop_gain(table):
@@ -90,15 +91,21 @@ def margins(folder):
     if not paths:
         raise MeasurementError(f"{folder}: no {PATTERN} files")
 
-    figures = {}
+    figures, smallest = {}, {}
     for path in paths:
         case = path.stem[len("stab_"):]
-        if not CASE_NAME.match(case) or case == "min":
+        if not CASE_NAME.match(case) or case in ("min", "min" + PORT_75):
             raise MeasurementError(f"{path}: case name {case!r} must be letters, digits or _, "
                                    "and not min")
         table = read_table(path, scale="frequency")
-        figures[f"pm_{case}_deg"] = phase_margin(table, loop_gain(table))
-    figures["pm_min_deg"] = min(figures.values())
+        margin = phase_margin(table, loop_gain(table))
+        figures[f"pm_{case}_deg"] = margin
+        suffix = PORT_75 if case.endswith(PORT_75) else ""
+        smallest[suffix] = min(margin, smallest.get(suffix, margin))
+    if "" not in smallest:
+        raise MeasurementError(f"{folder}: every case is a 75 ohm case")
+    for suffix, margin in smallest.items():
+        figures[f"pm_min{suffix}_deg"] = margin
     return figures
 
 

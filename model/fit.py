@@ -4,14 +4,15 @@
 """Run as a command bench of signoff from the project root:
 
     python3 -m model.fit            the whole fit, model_agree and NPR
-    python3 -m model.fit --steps    gain and pole from AC alone, the model's steps
+    python3 -m model.fit --steps    gain, pole and shelf from AC alone, the model's steps and its 75 ohm gains
 
 Three ngspice decks run in $SIGNOFF_DIR on the cells of $SIGNOFF_NETLIST: the fit
-(AC and .noise from 0.3 to 2.5 GHz in each setting, with gain and pole taken from the
-ends of the band), the two-tone transients of the cubic terms, and the transistors'
-top gain at 1.5 GHz, which the fit never sees. The fitted model then runs in Icarus
-for its gains at 1.5 GHz and for the NPR. With --steps only the AC sweeps run, and the
-model, without cubic or noise, runs for its gains alone.
+(AC and .noise from 0.3 to 2.5 GHz in each setting at each port, with gain, pole and
+low-frequency shelf fitted over the band), the two-tone transient of the cubic term in
+setting 4 at 50 ohm, and the transistors' top gain at 1.5 GHz, which the fit never sees.
+The fitted model then runs in Icarus for its gains at 1.5 GHz and for the NPR. With
+--steps only the AC sweeps run, the transistors' gains at 1.5 GHz from a 75 ohm port
+are added, and the model, without cubic or noise, runs for its gains alone.
 """
 
 import math
@@ -22,7 +23,8 @@ import numpy as np
 
 from measurement import command, db20
 from measurement.ac import STEP_DB
-from measurement.command import CODES, SETTINGS, BenchError, code_lines, deck, ngspice, run
+from measurement.command import (CODES, PORTS, SETTINGS, BenchError, code_lines, deck, ngspice,
+                                 port_lines, run)
 from measurement.table import read_table
 from measurement.twotone import phasors
 from measurement.waveform import tone_phasor
@@ -32,8 +34,11 @@ from . import fitting
 FIT_LOW, FIT_HIGH, HELD_OUT = 0.3e9, 2.5e9, 1.5e9
 POINTS = 11                          # 0.3 to 2.5 GHz in 0.22 GHz steps, 1.5 GHz is not among them
 
+PAIRS = tuple((setting, ohms) for ohms in PORTS for setting in SETTINGS)
+
 TONE1, TONE2 = 1.50e9, 1.55e9
-TONE_DBM     = {1: -21.0, 2: -18.0, 3: -15.0, 4: -15.0}     # available power per tone
+TONE_DBM     = -15.0                 # available power per tone
+CUBIC_PAIR   = (4, 50)               # the NPR's, and the only one any row reads
 TWOTONE_STOP, TWOTONE_WINDOW = 60e-9, 20e-9
 TWOTONE_MAX_STEP = 8e-12
 
@@ -54,18 +59,24 @@ MODEL_DIR = Path(__file__).resolve().parent
 
 # ---- Decks ------------------------------------------------------------------
 
+def tag(setting, ohms):
+    return f"{setting}_{ohms}"
+
+
 def fit_deck(root, noise=True):
     control = []
-    for setting in SETTINGS:
-        control += code_lines(setting)
-        control += [f"ac lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
-                    f"wrdata fit_gain{setting}.txt v(port) v(load)"]
-        if noise:
-            control += [f"noise v(load) vs lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
-                        "setplot previous",
-                        f"wrdata fit_noise{setting}.txt onoise_spectrum"]
-    return deck("coaxpga model fit: gain, pole and noise in the four settings", root,
-                ["Vs src 0 0 ac 1"], control)
+    for ohms in PORTS:
+        control += port_lines(ohms)
+        for setting in SETTINGS:
+            control += code_lines(setting)
+            control += [f"ac lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
+                        f"wrdata fit_gain{tag(setting, ohms)}.txt v(port) v(load)"]
+            if noise:
+                control += [f"noise v(load) vs lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
+                            "setplot previous",
+                            f"wrdata fit_noise{tag(setting, ohms)}.txt onoise_spectrum"]
+    return deck("coaxpga model fit: gain, pole, shelf and noise in the four settings at each port",
+                root, ["Vs src 0 0 ac 1"], control)
 
 
 def tone_amplitude(dbm):
@@ -74,25 +85,33 @@ def tone_amplitude(dbm):
 
 
 def twotone_deck(root):
-    control = []
-    for setting in SETTINGS:
-        amplitude = tone_amplitude(TONE_DBM[setting])
-        control += code_lines(setting)
-        control += [f"alter @vs1[sin] = [ 0 {amplitude:.6g} {TONE1:g} ]",
-                    f"alter @vs2[sin] = [ 0 {amplitude:.6g} {TONE2:g} ]",
-                    f"tran 4p {TWOTONE_STOP:g} {TWOTONE_STOP - TWOTONE_WINDOW - 1e-9:g} "
-                    f"{TWOTONE_MAX_STEP:g}",
-                    f"wrdata fit_twotone{setting}.txt v(port) v(load)"]
-    return deck("coaxpga model fit: two tones in the four settings", root,
+    setting, ohms = CUBIC_PAIR
+    amplitude = tone_amplitude(TONE_DBM)
+    control = port_lines(ohms) + code_lines(setting)
+    control += [f"alter @vs1[sin] = [ 0 {amplitude:.6g} {TONE1:g} ]",
+                f"alter @vs2[sin] = [ 0 {amplitude:.6g} {TONE2:g} ]",
+                f"tran 4p {TWOTONE_STOP:g} {TWOTONE_STOP - TWOTONE_WINDOW - 1e-9:g} "
+                f"{TWOTONE_MAX_STEP:g}",
+                f"wrdata fit_twotone{tag(setting, ohms)}.txt v(port) v(load)"]
+    return deck(f"coaxpga model fit: two tones in setting {setting} at {ohms} ohm", root,
                 [f"Vs1 tone 0   0 sin(0 0.1 {TONE1:g})",
                  f"Vs2 src  tone 0 sin(0 0.1 {TONE2:g})",
                  ".options method=gear reltol=1e-4"], control)
 
 
-def check_deck(root):
-    control = code_lines(1) + [f"ac lin 1 {HELD_OUT:g} {HELD_OUT:g}",
-                               "wrdata check_ac.txt v(port) v(load)"]
-    return deck("coaxpga top gain at 1.5 GHz, transistors", root, ["Vs src 0 0 ac 1"], control)
+def check_deck(root, pairs):
+    control = []
+    for setting, ohms in pairs:
+        control += port_lines(ohms) + code_lines(setting)
+        control += [f"ac lin 1 {HELD_OUT:g} {HELD_OUT:g}",
+                    f"wrdata check_ac{tag(setting, ohms)}.txt v(port) v(load)"]
+    return deck("coaxpga gain at 1.5 GHz, transistors", root, ["Vs src 0 0 ac 1"], control)
+
+
+def transistor_gains(folder, pairs):
+    return {pair: float(20.0 * np.log10(magnitudes(read_table(folder / f"check_ac{tag(*pair)}.txt",
+                                                               scale="frequency"))[0]))
+            for pair in pairs}
 
 
 # ---- Fit --------------------------------------------------------------------
@@ -112,45 +131,51 @@ def band_table(folder, name):
     return table
 
 
-def gain_setting(folder, setting):
-    """Gain and pole from the ends of the band, and the gain over it"""
-    gain = magnitudes(band_table(folder, f"fit_gain{setting}.txt"))
-    linear, pole = fitting.gain_and_pole((FIT_LOW, gain[0]), (FIT_HIGH, gain[-1]))
-    return {"gain_db": 20.0 * math.log10(linear), "pole_hz": pole, "cubic": 0.0,
-            "noise": 0.0}, gain
+def gain_setting(folder, setting, ohms):
+    """Gain, pole and shelf fitted over the band, and the gain over it"""
+    table = band_table(folder, f"fit_gain{tag(setting, ohms)}.txt")
+    gain = magnitudes(table)
+    fit = fitting.gain_pole_shelf(table.scale, gain)
+    return {"gain_db": 20.0 * math.log10(fit["gain"]), "pole_hz": fit["pole"],
+            "zero_hz": fit["shelf_zero"], "shelf_hz": fit["shelf_pole"], "rms_db": fit["rms_db"],
+            "cubic": 0.0, "noise": 0.0}, gain
 
 
-def fit_setting(folder, setting):
-    fit, gain = gain_setting(folder, setting)
+def fit_setting(folder, setting, ohms):
+    fit, gain = gain_setting(folder, setting, ohms)
 
     # input noise over the band
-    noise = band_table(folder, f"fit_noise{setting}.txt")
-    density = fitting.input_noise(noise.column("onoise_spectrum", complex_values=False), gain)
+    noise = band_table(folder, f"fit_noise{tag(setting, ohms)}.txt")
+    fit["noise"] = fitting.input_noise(noise.column("onoise_spectrum", complex_values=False), gain)
 
     # cubic from the two tones
-    table = read_table(folder / f"fit_twotone{setting}.txt", scale="time")
-    tones, outputs = phasors(table, TONE1, TONE2, TWOTONE_WINDOW)
-    amplitude = 0.5 * (abs(tones[0]) + abs(tones[1]))
-    cubic = fitting.cubic_from_tones(*outputs, amplitude)
-
-    return dict(fit, cubic=cubic, noise=density)
+    if (setting, ohms) == CUBIC_PAIR:
+        table = read_table(folder / f"fit_twotone{tag(setting, ohms)}.txt", scale="time")
+        tones, outputs = phasors(table, TONE1, TONE2, TWOTONE_WINDOW)
+        amplitude = 0.5 * (abs(tones[0]) + abs(tones[1]))
+        fit["cubic"] = fitting.cubic_from_tones(*outputs, amplitude)
+    return fit
 
 
 # ---- Model runs ---------------------------------------------------------------
 
 def parameters(fits):
     lines = ["// Written by model/fit.py at the corner of the run"]
-    for setting, fit in fits.items():
-        lines += [f"defparam dut.GAIN{setting}_DB = {fit['gain_db']:.9g};",
-                  f"defparam dut.POLE{setting}_HZ = {fit['pole_hz']:.9g};",
-                  f"defparam dut.CUBIC{setting}   = {fit['cubic']:.9g};",
-                  f"defparam dut.NOISE{setting}   = {fit['noise']:.9g};"]
+    for (setting, ohms), fit in fits.items():
+        for kind, unit, key in (("GAIN", "DB", "gain_db"), ("POLE", "HZ", "pole_hz"),
+                                ("SHELF_ZERO", "HZ", "zero_hz"), ("SHELF_POLE", "HZ", "shelf_hz"),
+                                ("NOISE", "", "noise")):
+            name = fitting.parameter_name(kind, setting, ohms, unit)
+            lines.append(f"defparam dut.{name:<18} = {fit[key]:.9g};")
+    cubic = fits.get(CUBIC_PAIR, {}).get("cubic", 0.0)
+    lines.append(f"defparam dut.{fitting.parameter_name('CUBIC', *CUBIC_PAIR):<18} = {cubic:.9g};")
     lines.append(f"defparam dut.SEED = {SEED};")
     return "\n".join(lines) + "\n"
 
 
-def code_number(setting):
-    return int("".join(map(str, CODES[setting])), 2)
+def code_number(setting, ohms):
+    """The pins {pd, z75, hg, att, t1, t2, t3} as play.sv reads them"""
+    return int("".join(map(str, (0, int(ohms == 75), *CODES[setting]))), 2)
 
 
 def write_stimulus(path, codes, samples):
@@ -170,17 +195,17 @@ def play(folder, name, codes, samples):
 
 def model_gains(folder):
     block = GAIN_SETTLE + GAIN_WINDOW
-    time = STEP_S * np.arange(block * len(SETTINGS))
+    time = STEP_S * np.arange(block * len(PAIRS))
     samples = GAIN_LEVEL_V * np.cos(2.0 * np.pi * HELD_OUT * time)
-    codes = np.repeat([code_number(setting) for setting in SETTINGS], block)
+    codes = np.repeat([code_number(*pair) for pair in PAIRS], block)
     output = play(folder, "gain", codes, samples)
 
     gains = {}
-    for index, setting in enumerate(SETTINGS):
+    for index, (setting, ohms) in enumerate(PAIRS):
         window = slice(index * block + GAIN_SETTLE, (index + 1) * block)
         ratio = (tone_phasor(output[window], STEP_S, HELD_OUT)
                  / tone_phasor(samples[window], STEP_S, HELD_OUT))
-        gains[setting] = float(db20(ratio, f"model gain in setting {setting}"))
+        gains[setting, ohms] = float(db20(ratio, f"model gain in setting {setting} at {ohms} ohm"))
     return gains
 
 
@@ -189,7 +214,7 @@ def model_npr(folder):
     bins, loaded = fitting.carrier_bins(CARRIERS, center, CARRIERS // 2)
     frame = fitting.multitone(loaded, NPR_WINDOW_S, NPR_SAMPLES, NPR_TOTAL_DBM, SEED)
     samples = np.concatenate([frame[-NPR_LEAD:], frame])     # the frame repeats, so the lead-in is its tail
-    codes = np.full(len(samples), code_number(NPR_SETTING))
+    codes = np.full(len(samples), code_number(NPR_SETTING, 50))
     output = play(folder, "npr", codes, samples)
     return fitting.npr_db(output[NPR_LEAD:], loaded, bins[CARRIERS // 2])
 
@@ -204,45 +229,73 @@ def compile_model(folder, fits):
         "iverilog.log", folder, "iverilog")
 
 
-def step_figures(gains):
-    figures = {f"model_step{s}{s + 1}_db": gains[s] - gains[s + 1] for s in SETTINGS[:-1]}
-    figures["model_step_err_db"] = max(abs(gains[s] - gains[s + 1] - STEP_DB)
-                                      for s in SETTINGS[:-1])
+def suffix(ohms):
+    return "_z75" if ohms == 75 else ""
+
+
+def step_figures(gains, ohms):
+    steps = {s: gains[s, ohms] - gains[s + 1, ohms] for s in SETTINGS[:-1]}
+    figures = {f"model_step{s}{s + 1}{suffix(ohms)}_db": step for s, step in steps.items()}
+    figures[f"model_step_err{suffix(ohms)}_db"] = max(abs(step - STEP_DB) for step in steps.values())
+    return figures
+
+
+def fit_figures(fits):
+    figures = {}
+    for (setting, ohms), fit in fits.items():
+        name = f"{setting}{suffix(ohms)}"
+        figures[f"fit_gain{name}_db"] = fit["gain_db"]
+        figures[f"fit_pole{name}_ghz"] = fit["pole_hz"] / 1e9
+        figures[f"fit_shelf_zero{name}_ghz"] = fit["zero_hz"] / 1e9
+        figures[f"fit_shelf_pole{name}_ghz"] = fit["shelf_hz"] / 1e9
+        figures[f"fit_rms{name}_db"] = fit["rms_db"]
+        if fit["noise"] > 0.0:
+            figures[f"fit_noise{name}_nv"] = fit["noise"] * 1e9
+        if fit["cubic"] != 0.0:
+            figures[f"fit_iip3_{name}_dbm"] = fitting.intercept_dbm(fit["cubic"])
     return figures
 
 
 def bench(root, folder):
+    top = (1, 50)
     ngspice(folder, "fit", fit_deck(root),
-            [f"fit_{kind}{setting}.txt" for kind in ("gain", "noise") for setting in SETTINGS])
-    ngspice(folder, "twotone", twotone_deck(root), [f"fit_twotone{s}.txt" for s in SETTINGS])
-    ngspice(folder, "check", check_deck(root), ["check_ac.txt"])
+            [f"fit_{kind}{tag(*pair)}.txt" for kind in ("gain", "noise") for pair in PAIRS])
+    ngspice(folder, "twotone", twotone_deck(root), [f"fit_twotone{tag(*CUBIC_PAIR)}.txt"])
+    ngspice(folder, "check", check_deck(root, [top]), [f"check_ac{tag(*top)}.txt"])
 
-    fits = {setting: fit_setting(folder, setting) for setting in SETTINGS}
-    transistors = float(20.0 * np.log10(magnitudes(read_table(folder / "check_ac.txt",
-                                                              scale="frequency"))[0]))
+    fits = {pair: fit_setting(folder, *pair) for pair in PAIRS}
+    transistors = transistor_gains(folder, [top])[top]
     compile_model(folder, fits)
     gains = model_gains(folder)
     npr = model_npr(folder)
 
-    figures = {"gain_err_db": abs(gains[1] - transistors),
+    figures = {"gain_err_db": abs(gains[top] - transistors),
                "npr_db": npr,
-               "model_gain1_1g5_db": gains[1],
+               "model_gain1_1g5_db": gains[top],
                "transistor_gain1_1g5_db": transistors}
-    figures.update(step_figures(gains))
-    for setting, fit in fits.items():
-        figures[f"fit_gain{setting}_db"] = fit["gain_db"]
-        figures[f"fit_pole{setting}_ghz"] = fit["pole_hz"] / 1e9
-        figures[f"fit_iip3_{setting}_dbm"] = fitting.intercept_dbm(fit["cubic"])
-        figures[f"fit_noise{setting}_nv"] = fit["noise"] * 1e9
+    for ohms in PORTS:
+        figures.update(step_figures(gains, ohms))
+    figures.update(fit_figures(fits))
     return figures
 
 
 def steps_bench(root, folder):
-    ngspice(folder, "fit", fit_deck(root, noise=False),
-            [f"fit_gain{setting}.txt" for setting in SETTINGS])
-    fits = {setting: gain_setting(folder, setting)[0] for setting in SETTINGS}
+    checked = [(setting, 75) for setting in SETTINGS]
+    ngspice(folder, "fit", fit_deck(root, noise=False), [f"fit_gain{tag(*pair)}.txt" for pair in PAIRS])
+    ngspice(folder, "check", check_deck(root, checked), [f"check_ac{tag(*pair)}.txt" for pair in checked])
+
+    fits = {pair: gain_setting(folder, *pair)[0] for pair in PAIRS}
+    transistors = transistor_gains(folder, checked)
     compile_model(folder, fits)
-    return step_figures(model_gains(folder))
+    gains = model_gains(folder)
+
+    figures = {}
+    for ohms in PORTS:
+        figures.update(step_figures(gains, ohms))
+    figures["gain_err_z75_db"] = max(abs(gains[pair] - transistors[pair]) for pair in checked)
+    for setting, ohms in checked:
+        figures[f"gain_err{setting}_z75_db"] = abs(gains[setting, ohms] - transistors[setting, ohms])
+    return figures
 
 
 def main(argv=None):

@@ -5,12 +5,18 @@
 import math
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from measurement import MeasurementError
+from measurement.command import PORTS, SETTINGS
 
 PORT_OHMS  = 50.0
 LOAD_OHMS  = 100.0
 OUTPUT_CAP = 20e-12
+
+SHELF_MIN_HZ  = 1e6
+SHELF_MAX_HZ  = 1e9
+POLE_RANGE_HZ = (0.5e9, 500e9)
 
 
 def _finite(values, what):
@@ -56,6 +62,79 @@ def gain_and_pole(low, high, tau=LOAD_OHMS * OUTPUT_CAP):
 def one_pole(frequency, gain, pole, tau=LOAD_OHMS * OUTPUT_CAP):
     frequency = np.asarray(frequency)
     return gain / np.sqrt(1.0 + (frequency / pole) ** 2) * high_pass(frequency, tau)
+
+
+# ---- Low-frequency shelf --------------------------------------------------------
+
+def shelf(frequency, zero, pole):
+    """Magnitude of (s + 2 pi zero) / (s + 2 pi pole): unity well above the pole."""
+    frequency = np.asarray(frequency)
+    return np.sqrt((frequency ** 2 + zero ** 2) / (frequency ** 2 + pole ** 2))
+
+
+def response(frequency, gain, pole, shelf_zero, shelf_pole, tau=LOAD_OHMS * OUTPUT_CAP):
+    """The model's magnitude: gain, one pole, the low-frequency shelf and the output high-pass."""
+    return one_pole(frequency, gain, pole, tau) * shelf(frequency, shelf_zero, shelf_pole)
+
+
+def gain_pole_shelf(frequency, magnitude, tau=LOAD_OHMS * OUTPUT_CAP):
+    """Gain, pole, shelf zero and shelf pole fitted to a sweep, least squares in dB.
+
+    Returns a dict with gain (linear) and pole, shelf_zero and shelf_pole in Hz. The shelf
+    zero never exceeds its pole, and a shelf with no fall of its own comes back with the
+    zero on the pole.
+    """
+    frequency = _finite(frequency, "fit frequencies").astype(float)
+    magnitude = _finite(magnitude, "fit magnitudes").astype(float)
+    if frequency.shape != magnitude.shape or frequency.size < 5:
+        raise MeasurementError("the shelf fit needs five or more points of frequency and gain")
+    if np.any(frequency <= 0.0) or np.any(np.diff(frequency) <= 0.0):
+        raise MeasurementError("the shelf fit needs rising positive frequencies")
+    if np.any(magnitude <= 0.0):
+        raise MeasurementError("the shelf fit needs positive magnitudes")
+    measured = 20.0 * np.log10(magnitude)
+
+    # x = (gain dB, ln pole, ln shelf pole, zero over shelf pole)
+    def residual(x):
+        shelf_pole = math.exp(x[2])
+        model = response(frequency, 10.0 ** (x[0] / 20.0), math.exp(x[1]), x[3] * shelf_pole,
+                         shelf_pole, tau)
+        return 20.0 * np.log10(model) - measured
+
+    try:
+        gain, pole = gain_and_pole((frequency[0], magnitude[0]), (frequency[-1], magnitude[-1]), tau)
+    except MeasurementError:
+        gain, pole = magnitude[-1] / high_pass(frequency[-1], tau), frequency[-1] * 3.0
+    pole = min(max(pole, POLE_RANGE_HZ[0] * 1.01), POLE_RANGE_HZ[1] * 0.99)
+    lower = [-100.0, math.log(POLE_RANGE_HZ[0]), math.log(SHELF_MIN_HZ), 0.0]
+    upper = [100.0, math.log(POLE_RANGE_HZ[1]), math.log(SHELF_MAX_HZ), 1.0]
+
+    # Several starts, because a shelf well below the band leaves its zero and pole
+    # nearly interchangeable, and one start can stall on that ridge.
+    best = None
+    for shelf_start in (0.05e9, 0.15e9, 0.4e9):
+        for ratio in (0.3, 0.9):
+            start = [20.0 * math.log10(gain), math.log(pole), math.log(shelf_start), ratio]
+            result = least_squares(residual, start, bounds=(lower, upper), x_scale=[1.0, 1.0, 1.0, 0.3],
+                                   xtol=1e-12, ftol=1e-12, gtol=1e-12)
+            if best is None or result.cost < best.cost:
+                best = result
+    if not best.success:
+        raise MeasurementError(f"the shelf fit did not converge: {best.message}")
+    x = best.x
+    shelf_pole = math.exp(x[2])
+    return {"gain": 10.0 ** (x[0] / 20.0), "pole": math.exp(x[1]), "shelf_zero": x[3] * shelf_pole,
+            "shelf_pole": shelf_pole, "rms_db": float(np.sqrt(np.mean(best.fun ** 2)))}
+
+
+# ---- Parameter names ------------------------------------------------------------
+
+def parameter_name(kind, setting, ohms, unit=""):
+    """Name of one parameter of the model: GAIN1_DB at 50 ohm, GAIN1_Z75_DB at 75 ohm."""
+    if setting not in SETTINGS or ohms not in PORTS:
+        raise MeasurementError(f"no model parameter for setting {setting} at {ohms} ohm")
+    name = f"{kind}{setting}" + ("_Z75" if ohms == 75 else "")
+    return f"{name}_{unit}" if unit else name
 
 
 # ---- Cubic term from two tones ------------------------------------------------

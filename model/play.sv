@@ -1,8 +1,8 @@
 // =============================================================================
 // play.sv  Sample file through the coaxpga model
 // =============================================================================
-// Each line of +in= holds the gain code {hg, att, t1, t2, t3} as an integer and
-// the input sample in volts. Each line of +out= gets the output sample. The
+// Each line of +in= holds the pins {pd, z75, hg, att, t1, t2, t3} as an integer
+// and the input sample in volts. Each line of +out= gets the output sample. The
 // fitted parameters come from fitted.svh, on the include path.
 
 `timescale 1ps / 1fs
@@ -12,7 +12,7 @@ module play #(
 );
 
     logic       clk  = 1'b0;
-    logic [4:0] code = 5'b0;
+    logic [6:0] code = 7'b0;
     real        rfin = 0.0;
     real        rfout;
 
@@ -23,6 +23,8 @@ module play #(
         .t1    (code[2]),
         .t2    (code[1]),
         .t3    (code[0]),
+        .z75   (code[5]),
+        .pd    (code[6]),
         .rfin  (rfin),
         .rfout (rfout)
     );

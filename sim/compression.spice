@@ -8,11 +8,13 @@ Vcatt catt 0 0
 Vct1  ct1  0 0
 Vct2  ct2  0 0
 Vct3  ct3  0 0
+Vcz75 cz75 0 0
+Vcpd  cpd  0 0
 
 * amplitude set by the sweep, -30 dBm available here
 Vs src 0 0 sin(0 20m 1.5g)
 
-Xdut rfin load hg att t1 t2 t3 iref vdd 0 coaxpga
+Xdut rfin load hg att t1 t2 t3 z75 pd iref vdd 0 coaxpga
 
 .save v(src) v(port) v(load)
 .options method=gear reltol=1e-4

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measurement import MeasurementError
-from measurement.ac import summarize
+from measurement.ac import PORTS, summarize
 from measurement.table import read_table
 
 GHZ = 1e9
@@ -20,25 +20,27 @@ def input_impedance(frequency, resistance, capacitance):
     return resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
 
 
-def s11_db(frequency, resistance, capacitance):
+def s11_db(frequency, resistance, capacitance, ohms=50.0):
     impedance = input_impedance(frequency, resistance, capacitance)
-    return 20 * np.log10(np.abs((impedance - 50) / (impedance + 50)))
+    return 20 * np.log10(np.abs((impedance - ohms) / (impedance + ohms)))
 
 
 def gain_db(frequency, offset, slope):
     return offset + slope * frequency / GHZ
 
 
-def write_settings(folder, write_table, frequency, gains=GAINS, inputs=INPUTS):
+def write_settings(folder, write_table, frequency, gains=GAINS, inputs=INPUTS, ohms=50.0):
+    # the DC block is left out, so v(rfin) is v(port)
+    suffix = PORTS[ohms]
     for setting, ((offset, slope), (resistance, capacitance)) in enumerate(zip(gains, inputs), 1):
         impedance = input_impedance(frequency, resistance, capacitance)
         source = np.ones_like(frequency) + 0j
-        port = source * impedance / (impedance + 50)
+        port = source * impedance / (impedance + ohms)
         delay = np.exp(-2j * np.pi * frequency * 30e-12)
         load = port * 10 ** (gain_db(frequency, offset, slope) / 20) * delay
-        write_table(folder / f"ac{setting}.txt", "frequency", frequency,
-                    [("v(src)", source), ("v(port)", port), ("v(load)", load)])
-    return [read_table(folder / f"ac{setting}.txt") for setting in (1, 2, 3, 4)]
+        write_table(folder / f"ac{setting}{suffix}.txt", "frequency", frequency,
+                    [("v(src)", source), ("v(port)", port), ("v(load)", load), ("v(rfin)", port)])
+    return [read_table(folder / f"ac{setting}{suffix}.txt") for setting in (1, 2, 3, 4)]
 
 
 def expected_figures(band, gains=GAINS, inputs=INPUTS, reflections=None):
@@ -54,6 +56,8 @@ def expected_figures(band, gains=GAINS, inputs=INPUTS, reflections=None):
         figures[f"step{setting + 1}{setting + 2}_db"] = (gain_db(1.5 * GHZ, *gains[setting])
                                                          - gain_db(1.5 * GHZ, *gains[setting + 1]))
     figures["step_err_db"] = np.abs(curves[:-1] - curves[1:] - 6).max()
+    for setting in range(4):
+        figures[f"s11_{setting + 1}_db"] = worst[setting]
     figures["s11_max_db"] = worst.max()
     figures["s11_worst_setting"] = int(np.argmax(worst)) + 1
     return figures
@@ -98,6 +102,23 @@ def test_s11_of_a_resistor(case_dir, write_table):
     # |S11| is 0.2, 1/3, 0.5 and 1/11
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-6)
     assert figures["s11_worst_setting"] == 3
+
+
+def test_75_ohm_port(case_dir, write_table):
+    frequency = np.linspace(0.3, 2.5, 12) * GHZ
+    inputs = [(90.0, 0.0), (112.5, 0.0), (50.0, 0.0), (75.0, 0.8e-12)]
+    tables = write_settings(case_dir, write_table, frequency, inputs=inputs, ohms=75.0)
+    figures = summarize(tables, 75.0, capacitance=True)
+    assert all(name.endswith(("_z75_db", "_z75_pf", "_z75")) for name in figures)
+
+    # |S11| is 1/11, 0.2 and 0.2; setting 4 is worst at 2.5 GHz
+    assert figures["s11_2_z75_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-6)
+    assert figures["s11_3_z75_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-6)
+    assert figures["s11_max_z75_db"] == pytest.approx(s11_db(2.5 * GHZ, 75.0, 0.8e-12, 75.0),
+                                                      abs=1e-6)
+    assert figures["s11_worst_setting_z75"] == 4
+    assert figures["rfin4_z75_pf"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["rfin1_z75_pf"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["second_worst", "third_worst"])
@@ -146,14 +167,23 @@ def test_real_port_column(case_dir, write_table):
 def test_cli(case_dir, write_table, run_module, figures):
     frequency = np.arange(0.1, 3.0001, 0.05) * GHZ
     write_settings(case_dir, write_table, frequency)
+    gains = [(offset - 0.5, slope) for offset, slope in GAINS]
+    write_settings(case_dir, write_table, frequency, gains=gains, ohms=75.0)
     result = run_module("ac", folder=case_dir)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["gain1_2g5_db", "gain1_1g5_db", "gain2_1g5_db", "gain3_1g5_db",
-                            "gain4_1g5_db", "step12_db", "step23_db", "step34_db", "step_err_db",
-                            "s11_max_db", "s11_worst_setting"]
+    names = ["gain1_2g5_db", "gain1_1g5_db", "gain2_1g5_db", "gain3_1g5_db", "gain4_1g5_db",
+             "step12_db", "step23_db", "step34_db", "step_err_db", "s11_1_db", "s11_2_db",
+             "s11_3_db", "s11_4_db", "s11_max_db", "s11_worst_setting", "rfin1_pf", "rfin2_pf",
+             "rfin3_pf", "rfin4_pf"]
+    assert list(values) == names + [name.replace("_db", "_z75_db").replace("_pf", "_z75_pf")
+                                    .replace("setting", "setting_z75") for name in names]
     assert "s11_worst_setting = 2" in result.stdout.splitlines()
     assert values["gain1_2g5_db"] == pytest.approx(11.0, abs=1e-4)
+    assert values["gain1_2g5_z75_db"] == pytest.approx(10.5, abs=1e-4)
+    assert values["rfin2_pf"] == pytest.approx(0.5, abs=1e-6)
+    assert values["s11_2_z75_db"] == pytest.approx(s11_db(2.5 * GHZ, 75.0, 0.5e-12, 75.0),
+                                                   abs=1e-4)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -114,6 +114,21 @@ def test_cli(case_dir, write_table, time_grid, run_module, figures):
     assert values["settle_us"] == values["settle2_us"]
 
 
+def test_cli_figure_name(case_dir, write_table, time_grid, run_module, figures):
+    write_run(case_dir, "wakeup.txt", write_table, time_grid, 0.1, 2.0, 6e-9)
+    result = run_module("settle", "--files", "wakeup.txt", "--changes", "21e-9", "--final",
+                        "40e-9", "--figure", "wake", folder=case_dir)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["wake1_us", "wake_us"]
+    target = crossing_time(0.1, 2.0, 6e-9)
+    assert target - BLOCK <= values["wake_us"] * 1e-6 <= target + 2 * BLOCK + 1e-10
+
+
+def test_cli_bad_figure_name(case_dir, run_module, assert_cli_error):
+    assert_cli_error(run_module("settle", "--figure", "wake-up", folder=case_dir), "--figure")
+
+
 def test_cli_default_changes_need_longer_data(case_dir, write_table, time_grid, run_module,
                                              assert_cli_error):
     write_small_modes(case_dir, write_table, time_grid)

@@ -131,6 +131,32 @@ def test_smallest_margin_either_order(case_dir, write_table, order):
     assert figures["pm_min_deg"] == pytest.approx(analytic_margin(delay=50e-12), abs=0.1)
 
 
+def test_75_ohm_cases_apart(case_dir, write_table):
+    # the 75 ohm cases have their own smallest margin and leave the 50 ohm one alone
+    delays = {"matched": 20e-12, "open": 30e-12, "matched_z75": 50e-12, "open_z75": 40e-12}
+    for name, delay in delays.items():
+        write_case(case_dir, write_table, name, probe_runs(FREQUENCY, delay=delay))
+
+    figures = margins(case_dir)
+
+    assert figures["pm_min_deg"] == pytest.approx(analytic_margin(delay=30e-12), abs=0.1)
+    assert figures["pm_min_z75_deg"] == pytest.approx(analytic_margin(delay=50e-12), abs=0.1)
+    assert figures["pm_open_z75_deg"] == pytest.approx(analytic_margin(delay=40e-12), abs=0.1)
+
+
+def test_75_ohm_cases_alone(case_dir, write_table):
+    write_case(case_dir, write_table, "matched_z75", probe_runs(FREQUENCY))
+    with pytest.raises(MeasurementError, match="every case is a 75 ohm case"):
+        margins(case_dir)
+
+
+@pytest.mark.parametrize("case", ["min", "min_z75"])
+def test_reserved_case_name(case_dir, write_table, case):
+    write_case(case_dir, write_table, case, probe_runs(FREQUENCY))
+    with pytest.raises(MeasurementError, match="must be letters, digits or _, and not min"):
+        margins(case_dir)
+
+
 def test_sweep_ends_above_unity(case_dir, write_table):
     frequency = np.logspace(6, 9, 301)
     write_case(case_dir, write_table, "short", probe_runs(frequency), frequency=frequency)

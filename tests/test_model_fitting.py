@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -51,6 +52,113 @@ def test_high_pass_is_taken_out():
 def test_gain_and_pole_garbled(low, high):
     with pytest.raises(MeasurementError):
         fitting.gain_and_pole(low, high)
+
+
+# ---- Low-frequency shelf ---------------------------------------------------------
+
+BAND = np.linspace(0.3e9, 2.5e9, 11)
+
+
+def test_shelf_ends():
+    assert fitting.shelf(0.0, 0.1e9, 0.4e9) == pytest.approx(0.25)
+    assert fitting.shelf(1e15, 0.1e9, 0.4e9) == pytest.approx(1.0)
+    assert fitting.shelf(0.3e9, 0.0, 0.3e9) == pytest.approx(1 / math.sqrt(2))
+
+
+@pytest.mark.parametrize("gain, pole, zero, shelf_pole", [
+    (3.55, 4.6e9, 0.10e9, 0.30e9),          # well inside the reach of the band
+    (3.55, 4.6e9, 0.17e9, 0.20e9),          # as fitted to the top setting at tt
+    (0.40, 8.2e9, 0.0, 0.15e9),             # a plain high-pass
+])
+def test_shelf_fit_recovers_known_terms(gain, pole, zero, shelf_pole):
+    magnitude = fitting.response(BAND, gain, pole, zero, shelf_pole)
+    fit = fitting.gain_pole_shelf(BAND, magnitude)
+
+    assert fit["gain"] == pytest.approx(gain, rel=1e-4)
+    assert fit["pole"] == pytest.approx(pole, rel=1e-3)
+    assert fit["shelf_zero"] == pytest.approx(zero, abs=2e6)
+    assert fit["shelf_pole"] == pytest.approx(shelf_pole, rel=1e-2)
+    assert fit["rms_db"] < 1e-5
+
+
+def test_shelf_fit_holds_out_the_center():
+    # the two-point fit of the ends reads the shelf as gain and misses 1.5 GHz by 0.2 dB
+    magnitude = fitting.response(BAND, 3.55, 4.6e9, 0.17e9, 0.20e9)
+    truth = 20 * math.log10(fitting.response(1.5e9, 3.55, 4.6e9, 0.17e9, 0.20e9))
+
+    fit = fitting.gain_pole_shelf(BAND, magnitude)
+    shelf_db = 20 * math.log10(fitting.response(1.5e9, fit["gain"], fit["pole"], fit["shelf_zero"],
+                                                fit["shelf_pole"]))
+    ends = fitting.gain_and_pole((BAND[0], magnitude[0]), (BAND[-1], magnitude[-1]))
+    ends_db = 20 * math.log10(fitting.one_pole(1.5e9, *ends))
+
+    assert shelf_db == pytest.approx(truth, abs=1e-4)
+    assert abs(ends_db - truth) > 0.15
+
+
+def test_shelf_fit_without_a_shelf():
+    magnitude = fitting.one_pole(BAND, 1.8, 5.6e9)
+    fit = fitting.gain_pole_shelf(BAND, magnitude)
+
+    assert fit["gain"] == pytest.approx(1.8, rel=1e-4)
+    assert fit["pole"] == pytest.approx(5.6e9, rel=1e-3)
+    assert fit["shelf_zero"] <= fit["shelf_pole"]
+    assert abs(20 * math.log10(fitting.shelf(BAND[0], fit["shelf_zero"], fit["shelf_pole"]))) < 1e-3
+
+
+@pytest.mark.parametrize("frequency, magnitude", [
+    (BAND[:4], np.ones(4)),                                   # too few points
+    (BAND, np.append(np.ones(10), 0.0)),
+    (BAND, np.append(np.ones(10), np.nan)),
+    (BAND[::-1], np.ones(11)),                                # falling frequencies
+    (BAND, np.ones(10)),
+])
+def test_shelf_fit_garbled(frequency, magnitude):
+    with pytest.raises(MeasurementError):
+        fitting.gain_pole_shelf(frequency, magnitude)
+
+
+# ---- Parameter names ------------------------------------------------------------
+
+KINDS = (("GAIN", "DB"), ("POLE", "HZ"), ("SHELF_ZERO", "HZ"), ("SHELF_POLE", "HZ"), ("NOISE", ""))
+
+
+def test_parameter_names_of_eight_pairs():
+    assert fitting.parameter_name("GAIN", 1, 50, "DB") == "GAIN1_DB"
+    assert fitting.parameter_name("GAIN", 1, 75, "DB") == "GAIN1_Z75_DB"
+    assert fitting.parameter_name("SHELF_POLE", 4, 75, "HZ") == "SHELF_POLE4_Z75_HZ"
+    assert fitting.parameter_name("NOISE", 3, 75) == "NOISE3_Z75"
+
+    names = [fitting.parameter_name(kind, setting, ohms, unit) for kind, unit in KINDS
+             for setting, ohms in fit.PAIRS]
+    assert len(fit.PAIRS) == 8
+    assert len(set(names)) == len(names) == 40
+
+    with pytest.raises(MeasurementError):
+        fitting.parameter_name("GAIN", 5, 50, "DB")
+    with pytest.raises(MeasurementError):
+        fitting.parameter_name("GAIN", 1, 100, "DB")
+
+
+def test_written_parameters_are_declared_in_the_model():
+    declared = set(re.findall(r"parameter\s+real\s+(\w+)", (fit.MODEL_DIR / "coaxpga.sv").read_text()))
+    entry = {"gain_db": 1.0, "pole_hz": 5e9, "zero_hz": 0.1e9, "shelf_hz": 0.2e9, "noise": 1e-9,
+             "cubic": 0.0}
+    fits = {pair: dict(entry, cubic=-0.1 if pair == fit.CUBIC_PAIR else 0.0) for pair in fit.PAIRS}
+    written = re.findall(r"defparam dut\.(\w+)", fit.parameters(fits))
+
+    assert written.count("CUBIC4") == 1
+    assert not [name for name in written if name.startswith("CUBIC") and name != "CUBIC4"]
+    assert set(written) - {"SEED"} <= declared
+    assert len(written) == 42
+
+
+def test_code_numbers_hold_port_and_power_down_low():
+    # {pd, z75, hg, att, t1, t2, t3}
+    assert fit.code_number(1, 50) == 0b0010000
+    assert fit.code_number(4, 50) == 0b0001001
+    assert fit.code_number(1, 75) == 0b0110000
+    assert fit.code_number(3, 75) == 0b0101010
 
 
 # ---- Cubic from two tones -------------------------------------------------------
