@@ -6,7 +6,7 @@ PYTHON3   ?= python3
 VENV      := .venv
 CONFIG    := signoff/coaxpga.toml
 BLOCKS    := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES   := tran ac noise twotone power stab bias_stab modes headroom
+BENCHES   := tran ac noise twotone power stab bias_stab modes headroom powerdown wakeup twotone_z75
 CORNERS   := tt,ss_hot,ff_cold,ss_cold,ss_cold_bcs,ss_hot_bcs,tt_hot_lv_bcs
 CROSSINGS := ss_cold_lv,ss_cold_hv,ff_hot_lv,ff_cold_wcs,ff_hot_wcs
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

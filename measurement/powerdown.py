@@ -124,11 +124,12 @@ def column(vectors, path, name):
 def outside_rails(vectors, inside, supply, islands=frozenset()):
     """Largest distance in V of any node beyond VSS or VDD, and that node, or 0.
 
-    Nodes whose last name is in islands are left out.
+    Nodes whose last name is in islands are left out, and so are the models' own inner
+    nodes (names with #).
     """
     worst, node = 0.0, ""
     for name, values in vectors.items():
-        if not name.startswith("v(") or name[2:-1].split(".")[-1] in islands:
+        if not name.startswith("v(") or "#" in name or name[2:-1].split(".")[-1] in islands:
             continue
         beyond = np.max(np.maximum(values[inside] - supply[inside], -values[inside]))
         if beyond > worst:

@@ -35,6 +35,16 @@ ROWS = [
     ("Smallest phase margin, bias loops",    "bias_stab", "pm_min_deg",     "deg"),
     ("Settling after a change of setting",   "modes",    "settle_us",       "us"),
     ("Smallest saturation margin",           "headroom", "headroom_min_mv", "mV"),
+    ("Gain, setting 1, 2.5 GHz, 75 ohm",     "ac",       "gain1_2g5_z75_db", "dB"),
+    ("Largest step error, 75 ohm",           "ac",       "step_err_z75_db", "dB"),
+    ("S11, setting 1, 75 ohm",               "ac",       "s11_1_z75_db",    "dB"),
+    ("Largest S11, all settings, 75 ohm",    "ac",       "s11_max_z75_db",  "dB"),
+    ("Largest NF, setting 1, 75 ohm",        "noise",    "nf_max_z75_db",   "dB"),
+    ("Smallest phase margin, 75 ohm",        "stab",     "pm_min_z75_deg",  "deg"),
+    ("IIP3, setting 4, 75 ohm",              "twotone_z75", "iip3_dbm",     "dBm"),
+    ("Power-down supply current",            "powerdown", "current_max_ua", "uA"),
+    ("Power-down, largest level beyond a rail", "powerdown", "outside_max_mv", "mV"),
+    ("Wake-up after power-down",             "wakeup",   "wake_us",         "us"),
 ]
 
 
