@@ -14,7 +14,8 @@ covers it. In sections 1 and 2 the figures come from the schematic of the first 
 sign-off run of ``make check`` at tt unless another corner is named. In sections 3 to 5 they come
 from the sign-off runs of the release with the core alone drawn, with the core extracted from its
 layout, unless the schematic is named. In sections 6 to 8 they come from ``signoff sim`` and
-``signoff run`` on the present circuit with every block extracted, unless another view is named.
+``signoff run`` on the present circuit with every block extracted, unless another view is named,
+and in section 9 from the sign-off run of ``make check`` of the release with the modes.
 
 1. Review of the plan
 =====================
@@ -314,7 +315,7 @@ The release with the core drawn, the model and the datasheet was read as netlist
 benches and sign-off logs, and run again at cases that CI does not run. The plans for drawing
 the other blocks and for the two modes of a G.hn receiver were read against it. The findings are
 listed in the table below. Those of the 75 ohm mode, power-down and the model's low-frequency
-term (E5, E6, D1, D2, D5) are left to that work, and each is named as open.
+term (E5, E6, D1, D2, D5) were closed by that work, with the runs of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -362,24 +363,33 @@ term (E5, E6, D1, D2, D5) are left to that work, and each is named as open.
      - The model reads the top setting's fall below 0.7 GHz as gain (0.42 dB from 0.7 to
        0.3 GHz at tt, 0.24 dB of it from the output high-pass).
      - moderate
-     - Open, with the model's low-frequency term.
-     - Row model_agree: 0.39 dB at ff_cold.
+     - Traced on the schematic at tt by shorting one capacitor at a time: beyond the output
+       high-pass (0.19 dB), the fall comes from the port's 100 pF DC block in series with the
+       input capacitance that C_F sets through the loop (0.34 dB with the block shorted, 0.26 dB
+       with C_F shorted, the two together 0.34 dB). The G3 bypass, C_AF, R_G2 and C_AB carry
+       under 0.03 dB each. The model gained a shelf, a zero and a pole fitted per setting and
+       port (datasheet, section 9).
+     - Row model_agree: 0.004 dB at ff_cold, 0.001 dB at tt.
    * - E6
      - A 75 ohm port gives S11 of -6.2 dB in setting 2 at tt.
      - moderate
-     - Open, with the 75 ohm mode.
-     - None yet.
+     - Z75 opens a second feedback resistor at top gain. Settings 2 to 4 stay open (D1).
+     - Rows s11_z75_top (-8.05 dB at tt_hot_lv_bcs) and s11_z75 (-5.96 dB at ff_cold,
+       pending).
    * - D1
      - From 75 ohm no shunt resistor reaches -8 dB in settings 2 to 4 against about 1.05 pF on
        RFIN.
      - serious
-     - Open, with the 75 ohm mode and a budget of RFIN's capacitance.
-     - None yet.
+     - The budget of section 9.1, and three recorded attempts (design failures, section 3).
+       The row stays pending with its best figure.
+     - Ac bench, figures rfin1_pf to rfin4_pf; row s11_z75.
    * - D2
      - A power-down current read from the bench's supply includes the fixture's 100 uA.
      - serious
-     - Open, with power-down.
-     - None yet.
+     - The powerdown bench reads the block's own VDD pin through a 0 V source, with a source
+       that takes the fixture's 100 uA back from IREF, and a second case leaves it on.
+     - Rows pd_current_typ (0.57 uA at tt), pd_current (2.25 uA at tt_hot_lv_bcs); with the
+       reference on, 100.3 uA in the VSS pin and IREF at 0.35 V at tt.
    * - D3
      - The PMOS mirror sets to be interdigitated spanned two cells, and merging the cells
        would hide SR and ST, where the bias loops are broken.
@@ -400,8 +410,10 @@ term (E5, E6, D1, D2, D5) are left to that work, and each is named as open.
    * - D5
      - The modes add long runs at every corner.
      - serious
-     - Open, with the modes.
-     - None yet.
+     - The cubic is fitted in setting 4 at 50 ohm alone, the 75 ohm IIP3 runs at ss_hot and
+       ss_cold, the wake-up at three corners; the 75 ohm AC, noise and loop cases run in the
+       ac, noise and stab benches.
+     - README, section 4: each added run's CPU time.
 
 The minor points were kept as follows. .ci/run counts one verdict for every configuration in
 signoff/. Each drawn block's own row reads nets only. M2, S_F and S_M keep their fingers. The
@@ -564,3 +576,154 @@ below.
 The reviewer found E1 closed by the plan (mean plus three sigma 1.29 to 1.36 dB at ss_hot over
 four seeds and 1.31 dB at ss_cold), NF held with the buffer drawn (4.85 dB at tt_hot_lv_bcs),
 and the drawn buffer leaving S11 as it was.
+
+9. Review of the modes
+======================
+
+The plan for the 75 ohm mode and power-down was reviewed before the new devices were drawn, by
+a reviewer who had only the specification, the architecture, the mode plan and a snapshot of
+its netlists and benches, and who ran every case on the schematic. The budget of RFIN's
+capacitance that the plan was built on is given first.
+
+9.1 Capacitance on RFIN
+-----------------------
+
+The capacitance on RFIN in each setting was read from the port current over v(rfin) at
+2.5 GHz at tt (ac bench, figures rfin1_pf to rfin4_pf), and the share of each part in settings
+2 to 4 by removing it from a schematic copy, one part at a time, on the circuit as it stood
+before the devices of the modes were added (``signoff sim`` at tt). The last line comes from the
+sign-off run of ``make check`` with every block extracted. The table below gives the shares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Part
+     - Setting 2
+     - Setting 3
+     - Setting 4
+   * - M1's gate, cut off
+     - 0.32 pF
+     - 0.32 pF
+     - 0.32 pF
+   * - X and C_c into the Miller load of M3 at G3, through S1 (M3's gate 0.24 pF of it)
+     - 0.35 pF
+     - 0.02 pF
+     - 0.02 pF
+   * - Ladder units on the selected tap
+     - 0.07 pF
+     - 0.33 pF
+     - 0.23 pF
+   * - Bias switch S_B1
+     - 0.04 pF
+     - 0.04 pF
+     - 0.04 pF
+   * - Open feedback branch (C_F, S_F)
+     - 0.04 pF
+     - 0.04 pF
+     - 0.04 pF
+   * - Rest of the schematic
+     - 0.02 pF
+     - 0.02 pF
+     - 0.02 pF
+   * - Schematic, total
+     - 0.84 pF
+     - 0.77 pF
+     - 0.67 pF
+   * - Extracted wiring (RFIN, X and G3 in the core, RFIN in the match)
+     - 0.27 pF
+     - 0.21 pF
+     - 0.20 pF
+   * - Every block extracted, with the modes' devices
+     - 1.10 pF
+     - 0.97 pF
+     - 0.87 pF
+
+From a source of R_S, a shunt resistor against a capacitance C gives at best
+|S11|^2 = (g - 1) / (g + 1) with g = sqrt(1 + (R_S w C)^2), at a resistance of R_S / g. At
+2.5 GHz, -8 dB from 75 ohm needs C of 0.80 pF or less, and -8 dB from 50 ohm needs 1.20 pF or
+less. The parts that carry the attenuating settings (M1's gate, the tap through S1, the
+ladder) hold 0.74 pF in setting 2 before any wire is drawn, so no circuit of this architecture
+without an inductor reaches -8 dB from 75 ohm in setting 2. The 75 ohm S11 row of settings 2 to
+4 therefore stays open with its best figure (design failures, section 3), and the top setting,
+where the active feedback gives a resistive input, has a row of its own.
+
+9.2 Findings of the mode review
+-------------------------------
+
+The reviewer ran every case on the schematic, on copies of the netlists and benches, and
+defined one corner of its own for a hot fast case (ff, 1.32 V, 85 C). The findings are listed in
+the table below, with the runs of the sign-off run of ``make check`` (every block extracted)
+that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 31 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - M1
+     - With HG and ATT both low, power-down left 181 to 422 uA in the supply: SG sat at
+       0.37 V, passed from VBN by the PMOS ENP alone, and the follower sink stayed on.
+     - fault
+     - An NMOS pulls SG to VSS in power-down (design failures, failure 19).
+     - Powerdown bench, case pd_code0: 0.57 uA at tt; rows pd_current_typ and pd_current read
+       the largest of the four cases.
+   * - M2
+     - Entering power-down, the follower gates GB and G2 rose 0.35 to 0.48 V above VDD,
+       because VO steps up as the gain stage stops and the rows looked only at 2.5 to 3 us.
+     - fault
+     - PMOS clamps to VDD on GB (4 um) and G2 (1 um), on in power-down (failure 20). The
+       bench also prints the largest excursion from 25 ns after the edge (peak_max_mv).
+     - Largest excursion after the edge 0.25 to 0.37 V over the corners. In a schematic run at
+       tt the largest lay on the floating plates of the attenuator (CB3 and the C_c units) as
+       the gates fall, with GB and G2 under 0.1 V above VDD. No row judges it.
+   * - M3
+     - CB3 sat 136 to 253 mV below VSS in power-down in setting 4, X dipped 0.21 to 0.26 V at
+       the edge, and D sat 83 mV below VSS at ss_cold.
+     - risk
+     - NMOS pull-downs on D and CB3, on in power-down (failure 21). The bench runs setting 4
+       and the code with every gain pin low besides the top setting. The dips at the edge
+       stay, below the forward drop of a junction.
+     - Row pd_rails: 0.63 mV at ss_hot, the largest over the four cases.
+   * - M4
+     - A longer R_M (1.9 um) improved the 75 ohm S11 of settings 2 to 4 by 0.2 to 0.4 dB on the
+       schematic.
+     - remark
+     - None. With every block extracted the capacitance is higher and the best shunt lower,
+       and 27.5 ohm and 65 ohm both lost against 40 ohm (design failures, section 3,
+       attempt 1).
+     - Row s11_z75 stays pending.
+   * - M5
+     - Setting 2 misses -8 dB from 75 ohm at every corner even on the schematic.
+     - risk
+     - The row stays pending with its best figure and three attempts; only the lead may add
+       out_of_reach.
+     - Row s11_z75: -5.96 dB at ff_cold.
+   * - M6
+     - With IREF left on in power-down, its 100 uA flows into the VSS pin through R_REF.
+     - remark
+     - None in the circuit. The pin table says that the reference must turn off with PD.
+     - Powerdown bench, case pd_refon: 100.3 uA in the VSS pin, IREF at 0.35 V, at tt.
+   * - M7
+     - The wake-up grows with the off-chip DC block, which PD empties through R_B1 (8.25 us
+       with 1 nF against 1.08 us with 100 pF, at tt).
+     - remark
+     - None. The datasheet gives the wake-up for the bench's 100 pF and states the
+       dependence.
+     - Row wakeup: 1.66 us at ss_cold.
+   * - M8
+     - The largest power-down current lies at a fast hot corner that no sign-off corner holds
+       (7.7 uA at ff, 1.32 V, 85 C, on the schematic).
+     - remark
+     - The powerdown bench is among the benches of ``make crossings``, whose ff_hot_lv and
+       ff_hot_wcs corners are fast and hot. It was not run there for this release.
+     - Row pd_current: 2.25 uA at tt_hot_lv_bcs.
+
+The reviewer also ran, and found within the rows: the wake-up at the seven corners (0.89 to
+1.67 us), settings 2 and 4 waking in 0.56 to 0.63 us, the reference current arriving 1 us after
+PD falls, Z75 changed in each setting (0.01 dB and 2 ns), and the phase margins of both modes.
+It did not run extracted netlists, mismatch, the model, headroom or a supply ramp with PD high.

@@ -135,6 +135,41 @@ The failures of the circuit are listed in the table below, with their cause and 
        traced further; the wider fingers and the 3% shorter RT are the two changes between
        the runs.
      - None; the headroom row was already open. See section 3.
+   * - 19
+     - With HG and ATT both low, power-down left 181 to 422 uA in the supply at the seven
+       corners (schematic, mode review, finding M1).
+     - SG is passed from VBN by the PMOS ENP alone in that code, and a PMOS cannot pull SG
+       below |Vtp|, so the follower sink stayed on.
+     - SG has its own NMOS pull-down on PD. The powerdown bench runs that code as a case of
+       its own: 0.57 uA at tt.
+   * - 20
+     - On entering power-down the follower gates rose 0.35 to 0.48 V above VDD (GB and G2,
+       schematic, finding M2).
+     - VO rises about 0.4 V as the gain stage stops, and C_AB and C_AF couple the step onto
+       gates that return through 20 kohm to VBF, which sits at VDD in power-down.
+     - A PMOS clamp to VDD on each gate, on in power-down. At 10 um the buffer's clamp took
+       0.06 dB of top gain at 2.5 GHz through VO, so it is 4 um and G2's is 1 um.
+   * - 21
+     - D and CB3 floated below VSS in power-down, D by 80 mV at ss_cold and CB3 by 136 to
+       253 mV in setting 4 (schematic, finding M3).
+     - With M1 and M3 off nothing holds D, and S_B3 is open in settings 2 to 4, so the falling
+       gates left both nodes below VSS.
+     - An NMOS to VSS on each, on in power-down. Both lie under 0.01 mV in the window of the
+       power-down rows.
+   * - 22
+     - From 75 ohm the top setting's S11 was -7.65 dB at tt_hot_lv_bcs and -7.92 dB at
+       ss_hot_bcs (every block extracted).
+     - The input resistance rises with frequency as the loop gain falls, to 89 ohm at
+       2.5 GHz hot, where about 58 ohm suits the 0.7 pF on RFIN.
+     - RF from 147 ohm to 135 ohm, with RFZ lengthened so the 50 ohm value stays. A 128 ohm RF
+       met S11 with -8.27 dB but took NF_z75 to 5.004 dB at tt_hot_lv_bcs, so the chosen value
+       leaves both rows thin.
+   * - 23
+     - The redrawn buffer and match failed LVS after the clamps were made smaller (PDB on VDD
+       and on PD).
+     - The n-well tap kept the old clamp's height, and the PD track its old level, so both
+       crossed the wires above the smaller devices.
+     - The tap height and the PD track level are taken from the largest device in the group.
 
 2. Bench and tool traps
 =======================
@@ -228,6 +263,13 @@ The traps below were met in the benches, each with its cause and fix.
        models carry their own body capacitance (postsim=0), so it is counted once, in the
        model.
      - None needed. The floating nets load nothing.
+   * - 16
+     - The headroom bench at tt gave no figure in one sign-off run ("no level read for
+       xdut.pt in setting 3") and a figure in the run before, on nearly the same circuit.
+     - ngspice writes its gmin-stepping notes to stderr unbuffered, and the command benches
+       sent both streams into one log, so a note split a printed level.
+     - The command benches keep the two streams apart and write stdout, then stderr, to the
+       log.
 
 3. Rows still missed
 ====================

@@ -73,9 +73,11 @@ def deck(title, root, sources, control):
 # ---- Running ----------------------------------------------------------------
 
 def run(command, log, folder, what):
-    with open(folder / log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace")
+    # ngspice writes its notes to stderr unbuffered, which would split a printed line, so
+    # the two streams are kept apart and the log holds stdout, then stderr.
+    result = subprocess.run(command, cwd=folder, capture_output=True)
+    text = (result.stdout + result.stderr).decode(errors="replace")
+    (folder / log).write_text(text)
     if result.returncode != 0:
         raise BenchError(f"{what} exited with {result.returncode}; see {folder / log}")
     return text

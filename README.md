@@ -41,25 +41,36 @@ that run (tt, ss_hot, ff_cold, ss_cold, ss_cold_bcs, ss_hot_bcs, tt_hot_lv_bcs).
 
 | Figure | tt, extracted | Worst corner, extracted | Limit | Bench |
 |---|---|---|---|---|
-| Gain, setting 1, 1.5 GHz, transient from zero supply | 10.10 dB | 8.26 dB (ss_cold_bcs) | at least 7 dB | tran |
-| Gain, setting 1, 2.5 GHz | 9.06 dB | 7.42 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
-| Gain, setting 1, 2.5 GHz, ten mismatch samples | | 7.14 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
-| Gain, setting 4, 1.5 GHz | -9.27 dB | | -13 to -9 dB at tt | ac |
-| Steps 1 to 2, 2 to 3, 3 to 4, at 1.5 GHz | 6.18, 6.65, 6.57 dB | | | ac |
-| Largest step error, 0.3 to 2.5 GHz | 0.81 dB | 1.02 dB (ff_cold) | at most 1.5 dB | ac |
-| Largest step error, ten mismatch samples at every corner | 0.83 dB | 1.04 dB (ff_cold) | at most 1.5 dB | ac |
-| Largest step error, mean plus three sigma of 30 samples | | 1.29 dB (ss_hot) | at most 1.5 dB | ac |
+| Gain, setting 1, 1.5 GHz, transient from zero supply | 10.07 dB | 8.23 dB (ss_cold_bcs) | at least 7 dB | tran |
+| Gain, setting 1, 2.5 GHz | 9.00 dB | 7.37 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
+| Gain, setting 1, 2.5 GHz, ten mismatch samples | | 7.22 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
+| Gain, setting 4, 1.5 GHz | -9.32 dB | | -13 to -9 dB at tt | ac |
+| Largest step error, 0.3 to 2.5 GHz | 0.82 dB | 1.03 dB (ff_cold) | at most 1.5 dB | ac |
+| Largest step error, ten mismatch samples at every corner | | 1.08 dB | at most 1.5 dB | ac |
+| Largest step error, mean plus three sigma of 30 samples | | 1.33 dB (ss_hot) | at most 1.5 dB | ac |
 | Largest S11, 0.3 to 2.5 GHz, all settings | -8.39 dB | -8.28 dB (ss_cold) | at most -8 dB | ac |
-| Largest NF, 0.3 to 2.5 GHz, setting 1 | 3.95 dB | 4.88 dB (tt_hot_lv_bcs) | at most 5 dB (stretch 4 dB at tt) | noise |
+| Largest NF, 0.3 to 2.5 GHz, setting 1 | 3.88 dB | 4.81 dB (tt_hot_lv_bcs) | at most 5 dB (stretch 4 dB at tt) | noise |
 | IIP3, setting 4, referred to the port | +20.4 dBm | +17.1 dBm (ss_hot) | at least -3 dBm | twotone |
 | Largest supply power over the settings | 16.7 mW | | at most 20 mW at tt | power |
-| Smallest phase margin, active feedback (port at 50 ohm and open) | 72.7 deg | 63.3 deg (ss_hot) | at least 45 deg | stab |
-| Smallest phase margin, bias loops | 72.9 deg | 68.1 deg (ff_cold) | at least 45 deg | bias_stab |
+| Smallest phase margin, active feedback (port at 50 ohm and open) | 74.2 deg | 65.1 deg (ss_hot) | at least 45 deg | stab |
+| Smallest phase margin, bias loops | 73.0 deg | 68.2 deg (ff_cold) | at least 45 deg | bias_stab |
 | Settling after a change of setting | 0.97 us | 1.43 us (ss_cold) | at most 1.5 us | modes |
 | Smallest saturation margin | 77 mV | -6.0 mV (ss_hot) | at least 100 mV | headroom |
-| Model against transistors, top gain at 1.5 GHz | 0.24 dB | 0.39 dB (ff_cold) | at most 0.5 dB | model (model) |
-| Largest step error of the model at 1.5 GHz | 0.65 dB | 0.92 dB (ff_cold) | at most 1.5 dB | model_steps (model) |
-| NPR, setting 4, 256 carriers, -10 dBm | 59.9 dB | 55.2 dB (ss_hot) | at least 35 dB (stretch) | model (model) |
+| Model against transistors, top gain at 1.5 GHz | 0.001 dB | 0.004 dB (ff_cold) | at most 0.5 dB | model (model) |
+| Largest step error of the model at 1.5 GHz | 0.65 dB | 0.91 dB (ff_cold) | at most 1.5 dB | model_steps (model) |
+| NPR, setting 4, 256 carriers, -10 dBm | 60.0 dB | 55.2 dB (ss_hot) | at least 35 dB (stretch) | model (model) |
+| 75 ohm: gain, setting 1, 2.5 GHz | 9.00 dB | 7.37 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
+| 75 ohm: largest step error | 0.82 dB | 1.03 dB (ff_cold) | at most 1.5 dB | ac |
+| 75 ohm: largest step error, ten mismatch samples | | 1.05 dB (ff_cold) | at most 1.5 dB | ac |
+| 75 ohm: S11, setting 1 | -9.33 dB | -8.05 dB (tt_hot_lv_bcs) | at most -8 dB | ac |
+| 75 ohm: largest S11, all settings | -6.08 dB | -5.96 dB (ff_cold) | at most -8 dB (open) | ac |
+| 75 ohm: largest NF, setting 1 | 4.03 dB | 4.98 dB (tt_hot_lv_bcs) | at most 5 dB | noise |
+| 75 ohm: IIP3, setting 4 | | +17.4 dBm (ss_hot) | at least -3 dBm, at ss_hot and ss_cold | twotone_z75 |
+| 75 ohm: smallest phase margin (port at 75 ohm and open) | 78.2 deg | 68.6 deg (ss_hot) | at least 45 deg | stab |
+| 75 ohm: model against transistors, four settings at 1.5 GHz | 0.007 dB | 0.028 dB (ss_hot) | at most 0.5 dB | model_steps (model) |
+| Power-down: current into VDD | 0.57 uA | 2.25 uA (tt_hot_lv_bcs) | at most 1 uA at tt, 10 uA at every corner | powerdown |
+| Power-down: largest level beyond a rail, 2.5 to 3 us | 0.47 mV | 0.63 mV (ss_hot) | at most 50 mV | powerdown |
+| Wake-up to within 0.1 dB of the top gain | 1.09 us | 1.66 us (ss_cold) | at most 2 us at tt, ss_cold, ff_cold | wakeup |
 
 Every row is met except the project's own saturation-margin row, which stays in signoff/pending
 with its best figure. The last three rows come from the real-number model, fitted at each corner
@@ -69,9 +80,9 @@ block alone at tt, ss_hot and ff_cold, as listed below.
 
 | Configuration | Cells | Row of its own, worst of the three corners |
 |---|---|---|
-| signoff/core.toml | core | largest step error over ten samples, 1.07 dB (at most 1.5 dB) |
-| signoff/match.toml | match | follower gain from VO to FB at 2.5 GHz, -4.51 dB (at least -4.8 dB) |
-| signoff/buffer.toml | buffer | buffer gain from VO into the load at 2.5 GHz, -3.53 dB (at least -3.6 dB) |
+| signoff/core.toml | core | largest step error over ten samples a corner, 1.16 dB (at most 1.5 dB) |
+| signoff/match.toml | match | follower gain from VO to FB at 2.5 GHz, -4.33 dB (at least -4.8 dB) |
+| signoff/buffer.toml | buffer | buffer gain from VO into the load at 2.5 GHz, -3.54 dB (at least -3.6 dB) |
 | signoff/bias.toml | reference, bias | input-pair current set by VB1 and VB3, 3.80 to 4.89 mA (3.25 to 6 mA) |
 
 Four planted faults are caught in the sign-off runs of `make check`. The match's HG pin wired to T1 at the top level
@@ -93,12 +104,12 @@ scripts' own prints (`make layout`).
 
 | Block | Script | Size | Area |
 |---|---|---|---|
-| core (gain stage and attenuator) | layout/core.py | 153.8 um x 105.8 um | 16,273 um2 |
+| core (gain stage and attenuator) | layout/core.py | 155.8 um x 105.8 um | 16,485 um2 |
 | match | layout/match.py | 103.8 um x 81.9 um | 8,507 um2 |
 | buffer | layout/buffer.py | 183.6 um x 117.4 um | 21,555 um2 |
 | reference | layout/bias.py | 200.4 um x 66.3 um | 13,295 um2 |
 | bias | layout/bias.py | 333.7 um x 69.2 um | 23,102 um2 |
-| sum | | | 82,732 um2 |
+| sum | | | 82,944 um2 |
 
 The ladder holds 41 units of 75 fF (9, 7 and 8 in the ladder, 17 in C_c), placed
 common-centroid on a 5 x 9 array in a ring of dummy units tied to VSS, as layout/core.py prints
@@ -107,8 +118,10 @@ reference each OTA's input pair and load pair are interdigitated with end dummie
 the two PMOS mirror sets are rows of interdigitated unit fingers with end dummies, and the
 replica stack sits beside MR3B. Every large capacitor has its bottom plate on the node that its
 schematic line names second. Extraction gives each finger its own device, so the extracted netlists of the sign-off run hold
-245 MOS devices in every simulation: 102 in the core, 30 in the match, 43 in the buffer, and 22
-and 48 in the reference and the bias, whose end dummies are among them.
+271 MOS devices in every simulation: 104 in the core, 39 in the match, 46 in the buffer, and 26
+and 56 in the reference and the bias, whose end dummies are among them. The devices of the two
+modes are small and sit at row ends or in free room of their blocks, so no block grew but the
+core, by 2 um for the power-down pull-down on D.
 
 The top level is not drawn. It keeps estimated loads on the wires between the blocks
 (cells/coaxpga.spice, subcircuit wires, at 0.1 fF per um), from the floorplan below. The core's
