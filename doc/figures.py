@@ -230,7 +230,7 @@ def spread(values, digits=2):
 
 
 def is_mode_row(row):
-    return row["name"].endswith("_z75") or row["figure"].split(".")[0] in MODE_BENCHES
+    return "_z75" in row["name"] or row["figure"].split(".")[0] in MODE_BENCHES
 
 
 def characteristics(spec, run, modes=False):
@@ -267,7 +267,7 @@ def per_setting(spec, run, characterisation):
     codes, corners, characterisation_run = characterisation
     rows = []
     for setting in SETTINGS:
-        code = fit.code_number(setting)
+        code = fit.code_number(setting, 50)
         current = [figure(codes, "codes", c, f"idd_c{code:02d}_ma") for c in corners]
         gain = [figure(spec, "ac", c, f"gain{setting}_1g5_db") for c in CORNERS]
         flatness = []
@@ -366,7 +366,7 @@ def characterized(characterisation):
         currents = [number(figure(spec, "codes", c, f"idd_c{code:02d}_ma")) for c in corners]
         gain = figure(spec, "codes", "tt", f"gain_c{code:02d}_db")
         s11 = figure(spec, "codes", "tt", f"s11_c{code:02d}_db")
-        legal = {fit.code_number(setting): str(setting) for setting in SETTINGS}.get(code, "-")
+        legal = {fit.code_number(setting, 50): str(setting) for setting in SETTINGS}.get(code, "-")
         rows.append((format(code, "05b"), legal, number(gain, 1), number(s11, 1), *currents))
     codes = table(f"Every code of HG, ATT, T1, T2 and T3 (bits in that order) is listed below with "
                   f"its gain and S11 at 1.5 GHz at tt and its supply current (mA) at each corner, "

@@ -44,7 +44,7 @@ that run (tt, ss_hot, ff_cold, ss_cold, ss_cold_bcs, ss_hot_bcs, tt_hot_lv_bcs).
 | Gain, setting 1, 1.5 GHz, transient from zero supply | 10.07 dB | 8.23 dB (ss_cold_bcs) | at least 7 dB | tran |
 | Gain, setting 1, 2.5 GHz | 9.00 dB | 7.37 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
 | Gain, setting 1, 2.5 GHz, ten mismatch samples | | 7.22 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
-| Gain, setting 4, 1.5 GHz | -9.32 dB | | -13 to -9 dB at tt | ac |
+| Gain, setting 4, 1.5 GHz | -9.30 dB | | -13 to -9 dB at tt | ac |
 | Largest step error, 0.3 to 2.5 GHz | 0.82 dB | 1.03 dB (ff_cold) | at most 1.5 dB | ac |
 | Largest step error, ten mismatch samples at every corner | | 1.08 dB | at most 1.5 dB | ac |
 | Largest step error, mean plus three sigma of 30 samples | | 1.33 dB (ss_hot) | at most 1.5 dB | ac |
@@ -72,8 +72,10 @@ that run (tt, ss_hot, ff_cold, ss_cold, ss_cold_bcs, ss_hot_bcs, tt_hot_lv_bcs).
 | Power-down: largest level beyond a rail, 2.5 to 3 us | 0.47 mV | 0.63 mV (ss_hot) | at most 50 mV | powerdown |
 | Wake-up to within 0.1 dB of the top gain | 1.09 us | 1.66 us (ss_cold) | at most 2 us at tt, ss_cold, ff_cold | wakeup |
 
-Every row is met except the project's own saturation-margin row, which stays in signoff/pending
-with its best figure. The last three rows come from the real-number model, fitted at each corner
+Every row is met except two, which stay in signoff/pending with their best figures: the
+project's own saturation-margin row, and S11 from 75 ohm in settings 2 to 4, which the
+capacitance on RFIN holds near -6 to -7.5 dB (doc/design_review.rst, section 9). The 75 ohm and
+power-down rows are the project's own. The model rows come from the real-number model, fitted at each corner
 from the transistors of the same run; the others come from the transistors. Each drawn block
 also has a configuration of its own, with zero DRC errors, an LVS match and one row on that
 block alone at tt, ss_hot and ff_cold, as listed below.
@@ -85,9 +87,11 @@ block alone at tt, ss_hot and ff_cold, as listed below.
 | signoff/buffer.toml | buffer | buffer gain from VO into the load at 2.5 GHz, -3.54 dB (at least -3.6 dB) |
 | signoff/bias.toml | reference, bias | input-pair current set by VB1 and VB3, 3.80 to 4.89 mA (3.25 to 6 mA) |
 
-Four planted faults are caught in the sign-off runs of `make check`. The match's HG pin wired to T1 at the top level
+Six planted faults are caught in the sign-off runs of `make check`. The match's HG pin wired to T1 at the top level
 fails the S11 row (-0.57 dB at ss_cold). The PMOS copy for the M1 replica pasted from the
-tracking PMOS fails the model's step row (2.98 dB at ff_cold). A ladder unit drawn on the wrong
+tracking PMOS fails the model's step row (2.80 dB at ff_cold). The match's Z75 pin left on VSS
+fails the 75 ohm NF row (5.10 dB at tt_hot_lv_bcs), and the bias's PD pin wired to Z75 fails the
+typical power-down current row (8.78 uA at tt). A ladder unit drawn on the wrong
 tap fails the core's LVS, and the buffer sink's gate strapped to VBF fails the buffer's LVS.
 The crossings outside CI are recorded in doc/crossings.rst, the review findings and the budgets
 of the thin rows in doc/design_review.rst, and the full characteristics, curves and model in
@@ -179,13 +183,14 @@ verdict and signoff/pending, and closes with a line `N passed, N failed` that co
 cases and the sign-off runs as one more. It fails when any configuration in signoff/ gives no
 verdict or says FAIL or ERROR.
 
-On 8 cores `.ci/run` took 5 min 29 s on a clean clone with an empty HOME and shared/ beside
-it, and 34.8 CPU-minutes (user 33 min 59 s plus sys 48 s of `time bash .ci/run`), 329 s of the
-wall time in `make check`. On 2 cores the same CPU time needs at least 17.4 minutes of CI's 120 (estimated, not run). Measured early, once
-the buffer was drawn, the benches of the whole amplifier took 214 s at tt with the core and the
-buffer extracted (`signoff sim`, two runs at a time). In the sign-off run of this CI run, with
-every block extracted and eight runs at a time, tt takes 287 s, ten mismatch samples of the ac
-bench among them.
+On 8 cores `.ci/run` took 12 min 4 s on a clean clone with an empty HOME and shared/ beside
+it, and 66.9 CPU-minutes (user 65 min 11 s plus sys 1 min 41 s of `time bash .ci/run`). A
+characterisation run (`make characterize`, two runs at a time) shared the machine for most of
+that time. On 2 cores the same CPU time needs at least 33.5 minutes of CI's 120 (estimated, not
+run). The release before the two modes took 34.8 CPU-minutes. The modes added the benches
+powerdown, wakeup and twotone_z75, the 75 ohm cases of ac, noise and stab, ten mismatch samples
+of the 75 ohm step, and two planted faults. The model bench got cheaper, because its two-tone
+fit now runs in setting 4 alone.
 
 The time of each bench over its corners in the sign-off run of coaxpga is given below, in
 seconds, from the file times of each run's own folder (`python3 -m measurement.cost
@@ -194,18 +199,25 @@ samples count towards their corner.
 
 | bench | ff_cold | ss_cold | ss_cold_bcs | ss_hot | ss_hot_bcs | tt | tt_hot_lv_bcs | total |
 |---|---|---|---|---|---|---|---|---|
-| ac | 21 | 71 | 25 | 49 | 20 | 20 | 19 | 225 |
-| bias_stab | 6 | 8 | 8 | 4 | 5 | 6 | 5 | 41 |
-| headroom | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 14 |
-| model | 112 | 114 | 113 | 110 | 112 | 112 | 111 | 783 |
-| model_steps | 2 | 3 | 3 | 2 | 2 | 2 | 2 | 16 |
-| modes | 51 | 54 | 51 | 56 | 53 | 79 | 65 | 409 |
-| noise | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 6 |
-| power |  |  |  |  |  | 5 |  | 5 |
-| stab | 6 | 7 | 8 | 4 | 6 | 5 | 5 | 41 |
-| tran | 29 | 31 | 29 | 31 | 30 | 27 | 27 | 205 |
-| twotone | 27 | 28 | 29 | 29 | 28 | 28 | 28 | 197 |
-| all |  |  |  |  |  |  |  | 1943 |
+| ac | 70 | 228 | 90 | 155 | 81 | 62 | 44 | 732 |
+| bias_stab | 8 | 12 | 11 | 7 | 11 | 10 | 6 | 66 |
+| headroom | 4 | 5 | 4 | 3 | 3 | 3 | 3 | 24 |
+| model | 81 | 89 | 87 | 76 | 80 | 79 | 82 | 573 |
+| model_steps | 14 | 12 | 15 | 8 | 13 | 11 | 9 | 82 |
+| modes | 84 | 96 | 89 | 104 | 85 | 156 | 121 | 736 |
+| noise | 3 | 3 | 3 | 2 | 3 | 3 | 3 | 19 |
+| power |  |  |  |  |  | 12 |  | 12 |
+| powerdown | 11 | 11 | 10 | 11 | 11 | 14 | 12 | 81 |
+| stab | 18 | 23 | 30 | 16 | 21 | 22 | 21 | 152 |
+| tran | 48 | 51 | 48 | 54 | 47 | 45 | 42 | 336 |
+| twotone | 49 | 56 | 47 | 55 | 60 | 55 | 49 | 371 |
+| twotone_z75 |  | 47 |  | 54 |  |  |  | 101 |
+| wakeup | 72 | 86 |  |  |  | 142 |  | 299 |
+| all |  |  |  |  |  |  |  | 3583 |
+
+The runs that the modes added take, in this run: powerdown 81 s (four 3 us transients a
+corner), wakeup 299 s at three corners, twotone_z75 101 s at two corners, and the 75 ohm halves
+of ac, noise and stab about half of those benches' times (ac also holds the mismatch samples).
 
 The long benches were rebuilt for speed without changing what their rows measure. Each new deck
 was run beside the old one on the same circuit (core extracted, the other blocks schematic, the
