@@ -14,7 +14,7 @@ XM2   VDD  G2   FB  VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.
 * RF trades the 75 ohm S11 at 2.5 GHz against the 75 ohm NF, both thin hot at low supply.
 XRF   FB   FS   VSS rppd w=4u l=1.8u                                                        ; 135 ohm, RF + 1/gm2 near 200 ohm for 75 ohm
 XRFZ  FB   FZ   VSS rppd w=4u l=1.7u                                                        ; with the switch, RF near 70 ohm for 50 ohm
-XSZN  FZ   ZB   FS   VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  
+XSZN  FZ   ZB   FS   VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XSZP  FZ   Z75  FS   VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u     ; FB sits mid-rail, so both halves of the gate conduct
 XSF   FS   HG   FR   VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u     ; opens the feedback branch in settings 2 to 4, which would load RFIN
 XRFR  FS   FR   VSS rppd w=0.5u l=96u                                                       ; DC level of FR with the switch open

@@ -187,11 +187,12 @@ def main(argv=None):
                       file=sys.stderr)
 
         # worst of every case
-        for kind in ("current_ua", "outside_mv", "peak_mv"):
+        for kind, worst in (("current_ua", "current_max_ua"), ("outside_mv", "outside_max_mv"),
+                            ("peak_mv", "peak_max_mv")):
             values = [figures[f"{name}_{kind}"] for name in options.names
                       if f"{name}_{kind}" in figures]
             if values:
-                figures[f"{kind.split('_')[0]}_max_{kind.split('_')[1]}"] = max(values)
+                figures[worst] = max(values)
         return figures
 
     return run("powerdown", command, measure, argv)

@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from measurement import command, db20
-from measurement.ac import STEP_DB
+from measurement.ac import PORTS as PORT_SUFFIX, STEP_DB
 from measurement.command import (CODES, PORTS, SETTINGS, BenchError, code_lines, deck, ngspice,
                                  port_lines, run)
 from measurement.table import read_table
@@ -230,7 +230,7 @@ def compile_model(folder, fits):
 
 
 def suffix(ohms):
-    return "_z75" if ohms == 75 else ""
+    return PORT_SUFFIX[ohms]
 
 
 def step_figures(gains, ohms):
