@@ -13,8 +13,8 @@ KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all results check test model-test layout signoff pending crossings budget noise-shares characterize \
-        datasheet clean
+.PHONY: all results check test model-test layout signoff pending crossings budget iref-range noise-shares \
+        characterize datasheet clean
 
 all: results
 
@@ -101,6 +101,27 @@ budget: $(VENV)/.installed layout
 	    grep -E '^(ac|noise|modes) (ss_cold|tt_hot_lv_bcs):|^row (s11|nf|settling|gain_top_2g5_mismatch)' \
 	        build/budget.$$stage.log | cut -c1-160; \
 	done
+
+# Every bench at the corners where its rows are worst, at four reference currents, the four
+# currents side by side. Each run's log gives the status of every row at that current.
+IREF_VALUES := 90e-6 95e-6 105e-6 110e-6
+IREF_RUNS   := ac:tt,ff_cold,ss_cold,tt_hot_lv_bcs noise:tt_hot_lv_bcs tran:tt_hot_lv_bcs \
+               power:tt stab:ss_hot bias_stab:ff_cold modes:ss_cold headroom:ss_hot \
+               powerdown:tt,ss_hot,tt_hot_lv_bcs wakeup:ss_cold twotone:ss_hot \
+               twotone_z75:ss_hot model:ss_hot,ff_cold model_steps:ff_cold
+iref-range: $(VENV)/.installed layout
+	@mkdir -p build/iref
+	@for iref in $(IREF_VALUES); do \
+	    mkdir -p build/iref/$$iref; \
+	    ( for run in $(IREF_RUNS); do \
+	        bench=$${run%%:*}; corners=$${run#*:}; out=build/iref/$$iref/$$bench; \
+	        signoff sim $(CONFIG) $$bench --corner $$corners --samples 0 --at iref=$$iref -j 2 \
+	            --out $$out > $$out.log 2>&1; \
+	        grep -q '^Not a sign-off' $$out.log || echo "$$iref no result: $$bench"; \
+	      done > build/iref/$$iref.log ) & \
+	done; wait
+	@cat build/iref/*.log
+	@for iref in $(IREF_VALUES); do grep -h '^row ' build/iref/$$iref/*.log | sed "s/^/$$iref /"; done
 
 # Noise shares device by device, which need the core's schematic.
 noise-shares: $(VENV)/.installed

@@ -3,14 +3,17 @@
 .include $ROOT/cells/bias.spice
 
 Vdd  vdd 0 {vdd}
-Iref vdd iref 100u
+
+* reference current, a parameter for a row's at
+.param iref = 100u
+Iref vdd iref {iref}
 
 * top-gain code
 Vhg  hg  0 {vdd}
 Vatt att 0 0
 
-Xref  vdd 0 iref sr st pr pt 0 reference
-Xbias vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf 0 bias
+Xref  vdd 0 iref sr st pr pt vd dr d g1 g3h 0 reference
+Xbias vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf hold vd dr g1 g3h 0 bias
 
 * input device and cascode of the gain stage, drain held at 0.7 V
 XM1   d    vb1 0 0 sg13_lv_nmos w=360u l=0.13u ng=36 as=71.4p ad=68.4p ps=394u pd=374u

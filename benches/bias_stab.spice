@@ -13,19 +13,24 @@ Vcpd  cpd  0 0
 
 Vs src 0 dc 0
 
-* the top level, with both loops opened between the bias copies and the reference
+* the top level, with the reference loops opened at the reference block's inputs and the
+* drain-level loops at the shunt gates, where every path of each loop passes
 Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 d pd core
 Xmatch  vdd 0 rfin vo hg att vbn vbf z75 pd match
-Xref    vdd 0 iref sr_in st_in pr pt pd reference
-Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf pd bias
+Xref    vdd 0 iref sr_in st_in pr pt vd dr d g1 g3h pd reference
+Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf vo vd dr g1_in g3h_in pd bias
 Xbuffer vdd 0 vo load vbn vbf pd buffer
-Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st 0 wires
+Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st d vd dr g1 g3h 0 wires
 
 * probes, plus terminal on the amplifier input side
 Vir sr_in sr dc 0 ac 0
 Iir 0 sr_in  dc 0 ac 0
 Vit st_in st dc 0 ac 0
 Iit 0 st_in  dc 0 ac 0
+Vig1 g1_in g1 dc 0 ac 0
+Iig1 0 g1_in  dc 0 ac 0
+Vig3 g3h_in g3h dc 0 ac 0
+Iig3 0 g3h_in  dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -47,17 +52,30 @@ while setting le 4
     alter vct3 dc=1
   end
 
-  foreach loop 1 2
+  foreach loop 1 2 3 4
     if $loop eq 1
       set name = reference
       set probe = vir
       set current = iir
       set node = sr_in
-    else
+    end
+    if $loop eq 2
       set name = tracking
       set probe = vit
       set current = iit
       set node = st_in
+    end
+    if $loop eq 3
+      set name = replica
+      set probe = vig1
+      set current = iig1
+      set node = g1_in
+    end
+    if $loop eq 4
+      set name = drain
+      set probe = vig3
+      set current = iig3
+      set node = g3h_in
     end
 
     * voltage injection, then current injection

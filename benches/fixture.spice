@@ -11,8 +11,10 @@ Cblock port rfin 100p
 XRload load 0 0 rsil w=2u l=27.3u
 Cload  load 0 150f
 
-* reference current
-Iref vdd iref 100u
+* reference current, a parameter so that a row's at = {iref = [...]} reaches it
+* A command bench sets it again after this file from SIGNOFF_IREF (measurement/command.py).
+.param iref = 100u
+Iref vdd iref {iref}
 
 * gain pins at CMOS levels, code held on chg .. ct3 (0 or 1)
 Bhg  hg  0 v = v(vdd)*v(chg)

@@ -31,7 +31,7 @@ wrdata modes21.txt v(port) v(load)
 alter @vchg[pwl]  = [ 0 1 20n 1 21n 0 ]
 alter @vcatt[pwl] = [ 0 0 20n 0 21n 1 ]
 alter @vct1[pwl]  = [ 0 0 20n 0 21n 1 ]
-tran 100p 0.52u 0 200p
+tran 100p 1.02u 0 200p
 wrdata modes12.txt v(port) v(load)
 .endc
 .end

@@ -13,10 +13,10 @@ Vcz75 cz75 0 0
 * PD raised at 20 ns, from the operating point of the top setting
 Vcpd  cpd  0 pwl(0 0 20n 0 21n 1)
 
-* The chip's reference turns off with PD, so this source takes the fixture's 100 uA back
-* from the IREF pin. The second run leaves it on, and the last two run setting 4 and the
-* code with every gain pin low.
-Iback iref vdd pwl(0 0 20n 0 21n 100u)
+* The chip's reference turns off with PD, so this source takes the fixture's reference
+* current back from the IREF pin. The second run leaves it on, and the last two run
+* setting 4 and the code with every gain pin low.
+Iback iref vdd pwl(0 0 20n 0 21n {iref})
 
 Vs src 0 dc 0
 
@@ -29,6 +29,9 @@ Xdut rfin load hg att t1 t2 t3 z75 pd iref vddpin vsspin coaxpga
 
 .control
 set filetype=ascii
+* the reference current as a word for the alter below, read before the first run's plot
+let iref_a = @iref[dc]
+set iref_s = "$&iref_a"
 tran 1n 3u 0 20n
 write powerdown.raw
 
@@ -37,7 +40,7 @@ tran 1n 3u 0 20n
 write powerdown_iref.raw
 
 * setting 4, then the illegal code with every gain pin low
-alter @iback[pwl] = [ 0 0 20n 0 21n 100u ]
+alter @iback[pwl] = [ 0 0 20n 0 21n $iref_s ]
 alter vchg dc=0
 alter vcatt dc=1
 alter vct3 dc=1

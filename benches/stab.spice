@@ -16,16 +16,21 @@ Vs src 0 dc 0
 * the top level, with the loop opened between the gain stage and the follower
 Xcore   vdd 0 rfin g3 vo hg att vb1 vb3 t1 t2 t3 d pd core
 Xmatch  vdd 0 rfin x hg att vbn vbf z75 pd match
-Xref    vdd 0 iref sr st pr pt pd reference
-Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf pd bias
+Xref    vdd 0 iref sr st pr pt vd dr d g1 g3h pd reference
+Xbias   vdd 0 hg att pr pt sr st vb1 vb3 vbn vbf vo vd dr g1 g3h pd bias
 Xbuffer vdd 0 vo load vbn vbf pd buffer
-Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st 0 wires
+Xwires  rfin vo load vb1 vb3 vbn vbf pr pt sr st d vd dr g1 g3h 0 wires
 
 * probe, plus terminal on the follower side
 * The port is the 50 ohm source or left open (1 Tohm), then the 75 ohm source or open with
 * the 75 ohm match selected.
 Vi x vo dc 0 ac 1
 Ii 0 x  dc 0 ac 0
+
+* Each of the 32 sweeps solves its own operating point. The first Newton attempt never
+* converges on this circuit, so it is skipped, and gmin steps of 3 take half the iterations of
+* steps of 10 to the same point.
+.options noopiter gminfactor=3
 
 .control
 set wr_singlescale

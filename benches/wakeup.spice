@@ -14,7 +14,7 @@ Vcz75 cz75 0 0
 Vcpd  cpd  0 pwl(0 1 20n 1 21n 0)
 
 * The chip's reference starts with the block.
-Iback iref vdd pwl(0 100u 20n 100u 21n 0)
+Iback iref vdd pwl(0 {iref} 20n {iref} 21n 0)
 
 * -30 dBm available at 0.3 GHz
 Vs src 0 0 sin(0 20m 0.3g)

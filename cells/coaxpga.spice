@@ -9,7 +9,7 @@
 
 * wires between the blocks, from the floorplan at 0.1 fF/um
 * The loop benches open the top level and place these wires themselves.
-.subckt wires RFIN VO RFOUT VB1 VB3 VBN VBF PR PT SR ST VSS
+.subckt wires RFIN VO RFOUT VB1 VB3 VBN VBF PR PT SR ST D VD DR G1 G3H VSS
 XWRFIN  RFIN  VSS cparasitic c=9f                   ; 85 um, pad to the core and on to the match
 XWVO    VO    VSS cparasitic c=14f                  ; 135 um over the match to the buffer
 XWRFOUT RFOUT VSS cparasitic c=3f                   ; 30 um to the pad
@@ -21,14 +21,19 @@ XWPR    PR    VSS cparasitic c=16f                  ; 160 um along the reference
 XWPT    PT    VSS cparasitic c=16f
 XWSR    SR    VSS cparasitic c=16f
 XWST    ST    VSS cparasitic c=16f
+XWD     D     VSS cparasitic c=23f                  ; core to the drain-level loop
+XWVD    VD    VSS cparasitic c=16f                  ; along the reference and the bias
+XWDR    DR    VSS cparasitic c=16f
+XWG1    G1    VSS cparasitic c=16f
+XWG3H   G3H   VSS cparasitic c=16f
 .ends wires
 
 .subckt coaxpga RFIN RFOUT HG ATT T1 T2 T3 Z75 PD IREF VDD VSS
 Xcore   VDD VSS RFIN G3 VO HG ATT VB1 VB3 T1 T2 T3 D PD core
 Xmatch  VDD VSS RFIN VO HG ATT VBN VBF Z75 PD match
-Xref    VDD VSS IREF SR ST PR PT PD reference
-Xbias   VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF PD bias
+Xref    VDD VSS IREF SR ST PR PT VD DR D G1 G3H PD reference
+Xbias   VDD VSS HG ATT PR PT SR ST VB1 VB3 VBN VBF VO VD DR G1 G3H PD bias
 Xbuffer VDD VSS VO RFOUT VBN VBF PD buffer
 
-Xwires  RFIN VO RFOUT VB1 VB3 VBN VBF PR PT SR ST VSS wires
+Xwires  RFIN VO RFOUT VB1 VB3 VBN VBF PR PT SR ST D VD DR G1 G3H VSS wires
 .ends coaxpga

@@ -15,7 +15,9 @@ sign-off run of ``make check`` at tt unless another corner is named. In sections
 from the sign-off runs of the release with the core alone drawn, with the core extracted from its
 layout, unless the schematic is named. In sections 6 to 8 they come from ``signoff sim`` and
 ``signoff run`` on the present circuit with every block extracted, unless another view is named,
-and in section 9 from the sign-off run of ``make check`` of the release with the modes.
+in section 9 from the sign-off run of ``make check`` of the release with the modes, and in
+sections 10 and 11 from ``signoff sim`` and ``signoff run`` on the saturated bias with every
+block extracted, unless the schematic is named.
 
 1. Review of the plan
 =====================
@@ -727,3 +729,290 @@ The reviewer also ran, and found within the rows: the wake-up at the seven corne
 1.67 us), settings 2 and 4 waking in 0.56 to 0.63 us, the reference current arriving 1 us after
 PD falls, Z75 changed in each setting (0.01 dB and 2 ns), and the phase margins of both modes.
 It did not run extracted netlists, mismatch, the model, headroom or a supply ramp with PD high.
+
+10. Saturated bias
+==================
+
+The saturation-margin row (headroom) had been open since the tracking bias. In that bias the M1
+replica sat under a cascode (MR3A) whose gate was VB3, so the two shared Vgs1, and VB3 was fed by
+a PMOS copy (MP2) from VDD. Neither could keep 100 mV over its Vdsat at 1.08 V whatever their
+sizes. This section gives the budget that led to the change, the circuit as built, the findings
+of its review and the runs that cover them.
+
+10.1 Stack budgets
+------------------
+
+The levels below come from the headroom bench (``signoff sim``, setting 1, every block
+extracted) on the bias before the change. D_opt is the drain level that gives M1 and M3 equal
+margins, (VO + vdss1 - vdss3) / 2, and the last column is that equal margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 12 12
+
+   * - Corner
+     - VDD (V)
+     - VO (V)
+     - D (V)
+     - VB1 (V)
+     - vdss1 (V)
+     - vdss3 (V)
+     - D_opt (V)
+     - Margin (mV)
+   * - ss_hot
+     - 1.08
+     - 0.541
+     - 0.273
+     - 0.548
+     - 0.173
+     - 0.212
+     - 0.251
+     - 78
+   * - ff_hot_lv
+     - 1.08
+     - 0.585
+     - 0.269
+     - 0.440
+     - 0.185
+     - 0.221
+     - 0.274
+     - 90
+   * - tt_hot_lv_bcs
+     - 1.08
+     - 0.646
+     - 0.244
+     - 0.500
+     - 0.184
+     - 0.216
+     - 0.307
+     - 123
+   * - ss_cold
+     - 1.08
+     - 0.614
+     - 0.237
+     - 0.616
+     - 0.154
+     - 0.193
+     - 0.288
+     - 134
+   * - tt
+     - 1.20
+     - 0.742
+     - 0.256
+     - 0.536
+     - 0.170
+     - 0.203
+     - 0.354
+     - 185
+
+
+At ss_hot the gain stage alone leaves 0.156 V for the margins of M1 and M3 together, because
+the drop on RL is 0.539 V there. The headroom row can therefore reach about 78 mV at ss_hot and
+not 100 mV, whatever the bias does, unless the gain stage itself changes (its current, RL or the
+width of M3, each of which costs top gain or S11). The bias can still give its own devices
+their margin and put D near D_opt at every corner. The old bias failed in two places for a
+structural reason:
+
+- MR3A, the M1 replica's cascode, had Vgs1 - D - vdss3 of room. At ff_hot_lv that is
+  0.440 - 0.269 - 0.221 = -50 mV, and no D that leaves M1 its own margin helps.
+- VB3 at top gain is D + Vgs3, 0.93 V at ss_hot with 1.08 V of supply. A PMOS copy needs its
+  Vdsat (0.15 V) plus 100 mV, so VB3 would have to stay under 0.83 V.
+
+10.2 Circuit
+------------
+
+A drain level VD sets the level of D. The M1 replica's drain and the gain stage's D are each
+held at VD by a loop, so no cascode stands in the replica stack, and VB3 at top gain comes from
+a resistor with a shunt, which needs no saturation. The devices are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Function
+   * - R_VT, R_VB, S_VB, C_VD
+     - VD = 0.46 VO, a divider of rppd from the gain stage's own output (53 kohm in all), opened
+       in power-down by S_VB, with 2 pF against the RF on VO. D then sits in the middle of the
+       stack at every corner, because the drop on RL moves with the corner.
+   * - MR11 to MR14, MP1
+     - The M1 replica, four separate instances of 10.2 um (1/8.8 of M1), carrying MP1's 500 uA
+       tracking current at the drain DR.
+   * - MDB, MSH, MP1B
+     - VB1 on a diode fed by a 300 uA tracking copy, trimmed by the shunt MSH. MP1B's current
+       also charges the port's DC block at a change to the top setting.
+   * - A1 (reference)
+     - Compares DR with VD and drives G1, the gate of MSH, so that the replica carries MP1's
+       current with its drain at VD. 6 pF at G1 sets the dominant pole.
+   * - R3, S_RA, S_RP, MH
+     - VB3 at top gain: 2 kohm from VDD through two PMOS switches that open when ATT or PD is
+       high, and the shunt MH from VB3 to VSS.
+   * - A3 (reference)
+     - Compares D (through 10 kohm) with VD and drives G3H, the gate of MH. 4 pF in series with
+       8 kohm sets the dominant pole and a zero.
+   * - MP2, S_2A, S_2H
+     - 300 uA tracking copy, steered into VB3 in settings 2 to 4 and into VSS at top gain, so
+       PT sees no step at a change of setting.
+   * - MR3B, MR3C, S_4R
+     - VB3 in settings 2 to 4, an M3 replica in two instances of 5.4 um over an S4 replica.
+
+MR3A, R_D, D_H and the old shunt switch are gone. A1 and A3 are placed in the reference block
+beside the two reference loops, with the same PMOS-input amplifier (resistor tail switched off in
+power-down, NMOS mirror load, MIM capacitor at the output), so both loops open at block ports
+where the bias_stab bench breaks them.
+
+10.3 Tracking and matching
+--------------------------
+
+At top gain M1 carries 8.8 times MP1's current, with M1 and its replica at the same drain level
+to within the offsets of A1 and A3 (2.9 and 2.7 mV sigma at ss_cold). In settings 2 to 4 the
+current is set through MP2, the M3 and S4 replicas and VB3. The step from setting 1 to 2 still
+compares two current paths, each a PMOS copy of PT into a replica.
+
+The share that each path takes of the step's spread was found from the 30 samples of the
+step_3sigma row at ss_cold, with the sign-off seeds, the reference and bias schematic and the
+other blocks extracted. A copy of the bias with zero-volt sources in series with MP1 and MP2,
+and of the ac bench with an operating point printed in settings 1 and 2, gave each sample's
+currents, with the gain-stage current taken from the drop on RL. Step 1 to 2 at 1.5 GHz was then
+fitted on the logarithms of three current ratios. The shares are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Current ratio
+     - Sigma
+     - Step 1 to 2 per unit of its logarithm
+     - Share of the variance
+   * - M1's current over MP1's (M1 against its replica, and the offsets of A1 and A3)
+     - 2.53 %
+     - +4.54 dB
+     - 60 %
+   * - M3's current in setting 2 over MP2's (M3 against the M3 and S4 replicas)
+     - 2.79 %
+     - -2.73 dB
+     - 26 %
+   * - MP1's current over MP2's (the two PMOS copies of PT)
+     - 0.32 %
+     - +4.85 dB
+     - 1 %
+   * - Rest of the fit (gain-stage gm and the attenuator at equal currents)
+     -
+     -
+     - 2 %
+
+The remaining 11 % are the cross terms of the three ratios, which are not quite independent
+on 30 draws. The spread of step 1 to 2 is 0.148 dB on these samples, its mean 6.88 dB. The run
+was made with the replica at 10.2 um, before its final trim to 10.26 um, which moves the step
+by 0.04 dB and leaves the spread as it is. The offsets of A1 and A3 move D and DR by 2.9 and
+2.7 mV (sigma) and take under 2 % of the first ratio's variance, so nearly all of it is the
+match of M1 and its four replicas.
+
+The M1 replica's channel-length draw, which the kit makes once per instance (sigma of 4.9 % of
+current for one 10.4 um instance against 4.3 % for a single 20.8 um instance of two fingers, from
+a deck of 150 instances each at ss and -20 C, run outside the project), sets most of the spread. The replica is therefore four instances, and the M3 replica
+two, which took the sigma of step 1 to 2 from 0.180 dB (two and one instances) to 0.148 dB, each
+on the sign-off seeds. More instances cost 125 uA each at M1's density.
+
+10.4 Start-up and changes
+-------------------------
+
+- Start-up: with A1's output low, MSH is off and VB1 rises on MDB, so the replica pulls DR down
+  and A1 turns MSH on. With A3's output low, MH is off and R3 lifts VB3, so D rises above VD
+  and A3 turns MH on. Neither loop has a second operating point with its amplifier's tail on.
+- Setting 2 to 1: R3 connects, MP2 is steered to VSS, and A3 takes D from about 10 mV to VD.
+  VB1 does not move, and the port's DC block charges through R_B1 as before.
+- Setting 1 to 2: R3 opens, MP2 is steered into VB3, and the M3 and S4 replicas set VB3. A3
+  sees D far below VD and turns MH off.
+- Z75 changes only the match and leaves the bias as it is.
+- Power-down: the amplifier tails and the VD divider open, the shunt gates, VB1, VB3 and DR are
+  pulled to VSS, and R3 opens.
+
+10.5 Findings of the bias review
+--------------------------------
+
+The plan of this section, before it was built, was reviewed by a reviewer who had only the
+specification, the architecture and the plan. It built prototype netlists and ran the benches
+on the schematic at the sign-off corners and crossings. Its findings are listed in the table
+below, with the run that covers each. Figures are from ``signoff sim`` on the built circuit with
+every block extracted unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 31 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - R1
+     - The planned VD divider from VDD with a sink from the VBN line left the sink without
+       margin at ss_hot and put VD too high where the drop on RL is large.
+     - serious
+     - VD is a divider of VO, which carries the drop on RL itself (design failures, failure 24).
+     - Row drain_levels: 5.0 mV at its worst corner.
+   * - R2
+     - At cold corners VB3 at top gain leaves R3 and its switches little room under VDD if D
+       sits at D_opt.
+     - moderate
+     - VD at 0.46 VO, a little under half, and a row on the drain levels.
+     - VB3 1.045 V at ss_cold_bcs (schematic); row drain_levels.
+   * - R3
+     - The expected 78 mV at ss_hot does not hold, because M1 and its replica now sit at the
+       same level and VO falls further.
+     - serious
+     - None in the bias. The headroom row stays pending with its best figure (design failures,
+       section 3).
+     - Row headroom: 59.9 mV at ss_hot.
+   * - R4
+     - Step 1 to 2 grows when M1's drain is held in saturation at cold corners.
+     - serious
+     - Replica at 10.2 um and four instances, M3 replica at 5.4 um in two instances
+       (failures 27 and 29).
+     - Rows step and step_3sigma: 1.04 dB and 1.39 dB.
+   * - R5
+     - A3's loop passes RB3 and CB3 and had too little phase margin with a plain capacitor.
+     - serious
+     - 8 kohm in series with A3's 4 pF, a zero near the pole of RB3 and CB3 (failure 26).
+     - Row bias_loops, drain loop: 72.3 deg at its worst corner.
+   * - R6
+     - VD from VDD does not track the drop on RL over corners.
+     - serious
+     - Divider of VO (as R1).
+     - Row drain_levels.
+   * - R7
+     - Switching MP2 off and on at a change of setting stepped PT and slowed the change from
+       setting 1 to 2.
+     - moderate
+     - MP2 is steered between VB3 and VSS (S_2A, S_2H) and never stops.
+     - Row settling: 1.40 us at its worst corner.
+   * - R8
+     - A1 with a small capacitor rang at ff_cold.
+     - serious
+     - 4 pF and then 6 pF at G1 once the replica had four instances (failures 26 and 28).
+     - Row bias_loops, replica loop: 73.1 deg at its worst corner.
+   * - R9
+     - The drain loop has no loop in settings 2 to 4, where S4 holds D, and a bench that reads
+       it there reads a meaningless margin.
+     - remark
+     - None. The bench prints 180 deg there, and the row's smallest margin comes from the other
+       loops and settings.
+     - bias_stab bench, pm_setting2_drain_deg = 180.
+   * - R10
+     - The offsets of A1 and A3 and the shunt's size move D and DR apart from VD.
+     - moderate
+     - MH at 12 um and l = 0.5 um.
+     - Row drain_levels: D and DR within 5.0 mV of VD.
+
+10.6 Loops and rows
+-------------------
+
+The bias_stab bench breaks the replica and drain loops at the shunt gates G1 and G3H, where every
+path through VO and VD lies inside the loop, and the reference and tracking loops at SR and ST as
+before. Its row holds all four loops over the four settings. The headroom row's list follows the
+circuit: MP1B, MDB, MSH and the four replicas carry current always, MH at top gain, and MR3B and
+MR3C in settings 2 to 4. As for the reference loops, the amplifiers' own devices are not on the
+list. The drain_levels row holds the distance of DR (every setting) and of D (top setting) from
+VD at 20 mV, and the planted fault reference_inputs_swapped, which swaps VD and DR at the top
+level, is caught by it.

@@ -170,6 +170,63 @@ The failures of the circuit are listed in the table below, with their cause and 
      - The n-well tap kept the old clamp's height, and the PD track its old level, so both
        crossed the wires above the smaller devices.
      - The tap height and the PD track level are taken from the largest device in the group.
+   * - 24
+     - The drain level VD from a divider of VDD with a sink from the VBN line left the sink
+       near 0 mV of margin at ss_hot and VD too high where the drop on RL is large (schematic,
+       bias review R1).
+     - VDD / 2 does not follow the drop on RL, and the sink had no room under a level that high.
+     - VD is a divider of VO itself, 0.46 VO, opened in power-down by an NMOS switch.
+   * - 25
+     - The replica loop broken at DR read a return ratio of -5.5, a positive loop (bias_stab,
+       schematic, tt).
+     - VD follows VO, so a second path runs from VB1 through M1, VO and VD to A1's other input,
+       with a gain near 2.3 against 12.7 through DR.
+     - The bench breaks the replica and drain loops at the shunt gates G1 and G3H, where every
+       path lies inside the loop.
+   * - 26
+     - The first A1 and A3 rang: 11 deg and -13 deg of phase margin at ff_cold (bias_stab,
+       schematic).
+     - Plain 1 pF output capacitors, 80 um tails, and the pole of RB3 and CB3 inside A3's loop.
+     - 4 pF at each output, 160 um tails, MDB at 16 um, and 8 kohm in series with A3's
+       capacitor for a zero. 66 to 88 deg.
+   * - 27
+     - Step 1 to 2 rose by 0.16 dB at ss_hot to 0.72 dB at ss_cold_bcs over the release, and
+       step_3sigma reached 1.48 dB at ss_hot and 1.54 dB at ss_cold (core, match and buffer
+       extracted, 30 samples).
+     - The old stack pulled M1's drain low at cold corners, which hid the spread of gm1 over
+       gm3, and the replica pair's channel-length draw set 57 % of the step's spread.
+     - Replica at 10.2 um in four instances, M3 replica in two instances. 0.93 dB nominal and
+       1.40 dB at three sigma at ss_cold on the same view.
+   * - 28
+     - With four replicas and MP2 at 20 fingers, the replica loop kept 57.9 deg and the tracking
+       loop 60.6 deg at ff_cold (bias_stab, schematic).
+     - The replica's gm doubled, and 18 more PMOS fingers loaded PT.
+     - MP2 back at 10 fingers with narrow M3 replicas, 6 pF at G1 and 5 pF at GT. 68.4 deg.
+   * - 29
+     - With the M3 replica as two 5 um instances the lowest setting rose to -9.04 dB at tt
+       (core, match and buffer extracted).
+     - Narrow fingers carry less current per um, so VB3 and the current of settings 2 to 4
+       rose by about 10 %.
+     - 5.4 um a finger, -9.21 dB.
+   * - 30
+     - The redrawn bias failed LVS, 27 nets against 26 (layout/bias.py).
+     - S_VB's own ptap had no Metal1 link to the source bus, so its source floated.
+     - A bus-to-tap box.
+   * - 31
+     - DRC V2.a in the redrawn bias.
+     - The pull-down row's DR strap landed its Via2 0.16 um from MP1's outlet via, and the cuts
+       merged.
+     - The pull-down row is placed clear of the outlet.
+   * - 32
+     - With other replica widths (tried at 8, 12 and 5 um), MR3B fell off VB3 and its DB strap
+       overlapped the VB3 strap (LVS and DRC of layout/bias.py).
+     - The diode link and the DB strap took MR11's finger height and fixed fractions of it.
+     - Both take MR3B's own finger, and DB sits at 0.6 to 0.9 of it.
+   * - 33
+     - XC1 at 6 pF overlapped the tracking loop, and the tail route of A1 crossed that of the
+       tracking loop (layout/bias.py).
+     - Every loop was spaced by XCT's width, and RT1's end moved right of RTT's.
+     - Each loop is spaced by its own capacitor, and A1's tail route passes under RTT's end.
 
 2. Bench and tool traps
 =======================
@@ -275,8 +332,9 @@ The traps below were met in the benches, each with its cause and fix.
 ====================
 
 The saturation margin of the headroom bench (at least 100 mV, a row of the project's own) is
-still missed. The attempts so far are listed in the table below. Attempts 1 to 3 were made on
-the first circuit's schematic, attempt 4 on the present circuit with the core extracted.
+still missed. The attempts are listed in the table below. Attempts 1 to 3 were made on the first
+circuit's schematic, attempt 4 on the tracking bias with the core extracted, and attempts 5 to 7
+on the saturated bias of the design review (section 10), the last with every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -297,21 +355,36 @@ the first circuit's schematic, attempt 4 on the present circuit with the core ex
      - Sinks and their reference moved from L = 1 um to L = 0.5 um.
      - Buffer sink at ss_hot from 4 mV to 86 mV or more. M3 keeps 54 mV at ss_hot, where VO
        falls to 0.52 V.
-
    * - 4
      - Gain-stage current that tracks rsil, PMOS copies 13 um a finger in weak inversion, and the
        drain level D set by an rsil resistor from the tracked current.
-     - Every margin is positive at the seven corners of the sign-off run, the smallest 5.7 mV
-       at ss_hot and 28 mV at ss_cold (MP2 under VB3). At ff, 85 C the VB1 replica cascode
-       MR3A reaches -40 mV (1.08 V) and -76 mV (1.32 V, wcs).
+     - Every margin is positive at the seven corners, the smallest 5.7 mV at ss_hot with the
+       core alone drawn and -6.0 mV (MP2) with every block drawn. At ff, 85 C the VB1 replica
+       cascode MR3A reaches -40 mV (1.08 V) and -76 mV (1.32 V, wcs).
+   * - 5
+     - Drain-level loops with VD from a divider of VDD and a sink from the VBN line
+       (schematic).
+     - The sink kept almost no margin at ss_hot, and VD sat too high where the drop on RL is
+       large (bias review R1).
+   * - 6
+     - VD at 0.46 VO, the M1 replica at 1/18 in two instances (schematic).
+     - 54 mV at ss_hot, where the replica, M1 and M3 keep 52 to 60 mV, and 77 mV at ss_hot_bcs
+       (buffer sink). 100 mV or more at the other five corners, 69.8 mV or more at the crossings.
+   * - 7
+     - Attempt 6 with four replica instances at 10.26 um and two M3 replicas, centred for step 1
+       to 2 (every block extracted).
+     - 59.9 mV at ss_hot (the replica in settings 2 to 4, then M3 at 64 mV and the buffer sink
+       at 70 mV), 77.3 mV at ss_hot_bcs (buffer sink), 92.6 mV at tt_hot_lv_bcs (the replica in
+       settings 2 to 4). 100 mV or more at tt, ff_cold, ss_cold and ss_cold_bcs, 60.5 mV or more
+       at the crossings. Row drain_levels holds D and DR within 5.0 mV of VD.
 
-The best figure was 5.7 mV at ss_hot, from the sign-off run of the release with the core alone
-drawn. With the tracking mirror in 52 um unit fingers and every block extracted it is -6.0 mV
-there (MP2), from the sign-off run of ``make check`` (failure 18 of section 1). At 1.08 V the
-M3 replica diode and the drain level put VB3 near 0.9 V, which leaves the PMOS copy under it
-about 0.2 V, and fast and hot the low-voltage cascode leaves Vgs1 - vdss1 - vdss3 for two
-devices. A 100 mV margin on every device would take a cascode gate that does not come from a
-replica stack fed from VDD.
+The best figure is 59.9 mV at ss_hot, from ``signoff sim`` of the headroom bench with every block
+extracted. Every device of the bias now keeps its margin at four of the seven corners, and no
+device is in triode at any corner or crossing. What remains is the gain stage's own stack: at
+ss_hot the drop on RL leaves about 137 mV for M1 and M3 together (72 and 64 mV), and VD, which
+follows VO, leaves the M1 replica 60 mV in settings 2 to 4, where the lower settings draw a
+little more current than the top one. A 100 mV margin at ss_hot needs a change of the gain stage
+(less drop on RL, which costs top gain, or a wider M3, which costs S11) or of the buffer's sink.
 
 S11 from 75 ohm in the attenuating settings
 -------------------------------------------

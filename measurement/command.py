@@ -17,6 +17,11 @@ CODES    = {1: (1, 0, 0, 0, 0), 2: (0, 1, 1, 0, 0), 3: (0, 1, 0, 1, 0), 4: (0, 1
 PINS     = ("vchg", "vcatt", "vct1", "vct2", "vct3", "vcz75", "vcpd")
 DUT      = "Xdut rfin load hg att t1 t2 t3 z75 pd iref vdd 0 coaxpga"
 
+# Parameters of the fixture that a row's at may set. signoff puts a command bench's condition
+# in its environment as SIGNOFF_<NAME>, and the header that would carry it comes before the
+# fixture, whose default would then win, so each is set again after the fixture.
+FIXTURE_PARAMETERS = ("iref",)
+
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                         r"unable to open|no such command|too (few|many) parameters", re.I | re.M)
 
@@ -45,6 +50,23 @@ def port_lines(ohms):
     return [f"alter rport {ohms}", f"alter vcz75 dc={int(ohms == 75)}"]
 
 
+def condition_lines(environ=os.environ):
+    """.param lines for the fixture's parameters that signoff set for this run"""
+    lines = []
+    for name in FIXTURE_PARAMETERS:
+        value = environ.get(f"SIGNOFF_{name.upper()}", "").strip()
+        if not value:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} = {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise BenchError(f"SIGNOFF_{name.upper()} = {value!r} is not finite")
+        lines.append(f".param {name} = {number:.9g}")
+    return lines
+
+
 def deck(title, root, sources, control):
     """The whole amplifier on the bench fixture, with the gain code held on PINS."""
     return "\n".join([
@@ -53,6 +75,7 @@ def deck(title, root, sources, control):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         top_level(root),
         f".include {root / 'benches' / 'fixture.spice'}",
+        *condition_lines(),
         "",
         "Vdd   vdd  0 {vdd}",
         *(f"{pin:<5} {pin[1:]:<4} 0 0" for pin in PINS),

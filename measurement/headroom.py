@@ -24,9 +24,16 @@ from .command import main as command_main
 # and instance, and those that carry it at top gain only.
 ALWAYS = [("buffer", "XMB"), ("buffer", "XMSB"), ("gain_stage", "XM3"),
           ("bias", "XMN2"), ("bias", "XPSR"), ("bias", "XPN0"), ("bias", "XPST"),
-          ("bias", "XMP1"), ("bias", "XMP2"), ("bias", "XMR3A"), ("bias", "XMR3B")]
-TOP_GAIN = [("gain_stage", "XM1"), ("match", "XM2"), ("match", "XMS"),
-            ("bias", "XMR11"), ("bias", "XMR12")]
+          ("bias", "XMP1"), ("bias", "XMP1B"), ("bias", "XMP2"), ("bias", "XMR11"),
+          ("bias", "XMR12"), ("bias", "XMR13"), ("bias", "XMR14"), ("bias", "XMDB"),
+          ("bias", "XMSH")]
+TOP_GAIN = [("gain_stage", "XM1"), ("match", "XM2"), ("match", "XMS"), ("bias", "XMH")]
+ATTENUATING = [("bias", "XMR3B"), ("bias", "XMR3C")]
+
+# Drain levels that the two drain-level loops hold at VD: the M1 replica's in every
+# setting, the gain stage's at top gain only.
+REFERENCE_LEVEL = ("bias", "vd")
+HELD_LEVELS = {"replica": ("bias", "dr", SETTINGS), "drain": ("gain_stage", "d", (1,))}
 
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -88,7 +95,7 @@ def probe(node):
 # ---- Decks ------------------------------------------------------------------
 
 def devices(cells, setting):
-    chosen = ALWAYS + (TOP_GAIN if setting == 1 else [])
+    chosen = ALWAYS + (TOP_GAIN if setting == 1 else ATTENUATING)
     found = []
     for cell, name in chosen:
         nodes, model, params = cells[cell][1][name]
@@ -99,11 +106,31 @@ def devices(cells, setting):
 def levels_deck(root, cells):
     control = []
     for setting in SETTINGS:
-        nodes = sorted({n for d in devices(cells, setting) for n in d[2] if n != "0"})
+        nodes = {n for d in devices(cells, setting) for n in d[2] if n != "0"}
+        nodes |= {bench_node(cells, *net) for net in level_nets()}
+        nodes = sorted(nodes)
         control += code_lines(setting) + ["op", f"echo setting {setting}"]
         control += [f"print {probe(n)}" for n in nodes]
     return deck("coaxpga operating point at the terminals of the biased devices", root,
                 ["Vs src 0 dc 0"], control)
+
+
+def level_nets():
+    return [REFERENCE_LEVEL] + [(cell, net) for cell, net, _ in HELD_LEVELS.values()]
+
+
+def level_errors(cells, levels):
+    """Largest |level - VD| in mV of each held drain level over the settings where it is held"""
+    reference = bench_node(cells, *REFERENCE_LEVEL)
+    errors = {}
+    for name, (cell, net, settings) in HELD_LEVELS.items():
+        node = bench_node(cells, cell, net)
+        for setting in settings:
+            if node not in levels[setting] or reference not in levels[setting]:
+                raise BenchError(f"no level read for {node} or {reference} in setting {setting}")
+        errors[f"{name}_level_error_mv"] = 1e3 * max(
+            abs(levels[s][node] - levels[s][reference]) for s in settings)
+    return errors
 
 
 def read_levels(log):
@@ -172,7 +199,9 @@ def bench(root, folder):
     margins = read_margins(ngspice(folder, "margins", text), count)
     (folder / "margins.txt").write_text(
         "".join(f"{s} {d} {m * 1e3:.1f}\n" for s, d, m in sorted(margins, key=lambda x: x[2])))
-    return {"headroom_min_mv": 1e3 * min(margin for _, _, margin in margins)}
+    errors = level_errors(cells, levels)
+    return {"headroom_min_mv": 1e3 * min(margin for _, _, margin in margins),
+            "level_error_mv": max(errors.values()), **errors}
 
 
 def main():

@@ -13,6 +13,11 @@ from .waveform import resample, tone_phasor, whole_periods
 
 FILE_NAME = "modes.txt"
 
+# Gain still to come after the final window, as a share of the band, above which the
+# run is refused. An error of a quarter of the band in the final value shifts the band
+# crossing of a first-order tail by ln(4/3), under a third of its time constant.
+DRIFT_SHARE = 0.25
+
 
 def block_gains(table, frequency, periods):
     """Gain in dB over consecutive blocks of whole periods from the start of data.
@@ -37,6 +42,26 @@ def block_gains(table, frequency, periods):
         gains = 20.0 * np.log10(ratio)
     ends = start + length * np.arange(1, count + 1)
     return ends, gains
+
+
+def remaining_drift(centres, gains, elapsed):
+    """Gain change in dB still to come after the final window's middle, and its slope in dB/s.
+
+    The slope over the window is carried on for the tail's time constant, which the slopes
+    of the window's two halves give, and for at most the time since the change.
+    """
+    slope = np.polyfit(centres, gains, 1)[0]
+    half = len(gains) // 2
+    first = np.polyfit(centres[:half], gains[:half], 1)[0]
+    second = np.polyfit(centres[-half:], gains[-half:], 1)[0]
+
+    # A tail that does not slow down across the window, or noise on a flat gain, gives
+    # no time constant. The time since the change then bounds the horizon.
+    horizon = elapsed
+    if first * second > 0.0 and abs(second) < abs(first):
+        spacing = np.mean(centres[-half:]) - np.mean(centres[:half])
+        horizon = min(horizon, spacing / np.log(first / second))
+    return abs(slope) * horizon, slope
 
 
 def settle_times(table, frequency, changes, periods=3, final_window=0.2e-6, tolerance=0.1):
@@ -72,6 +97,18 @@ def settle_times(table, frequency, changes, periods=3, final_window=0.2e-6, tole
             raise MeasurementError(f"{table.path}: no tone at v(port) or v(load) after the "
                                    f"change at {change * 1e6:.6g} us")
         final_gain = np.mean(gains[final])
+
+        # gain still moving
+        if final.sum() < 4:
+            raise MeasurementError(f"{table.path}: {final.sum()} blocks in the final window "
+                                   f"before {stop * 1e6:.6g} us, the drift check needs 4")
+        drift, slope = remaining_drift(ends[final] - length / 2, gains[final], stop - change)
+        if drift > DRIFT_SHARE * tolerance:
+            raise MeasurementError(
+                f"{table.path}: the gain still moves {slope * 1e-6:.3g} dB/us over the final "
+                f"{final_window * 1e6:.6g} us before {stop * 1e6:.6g} us and would drift "
+                f"{drift:.3g} dB further, more than the {DRIFT_SHARE * tolerance:.3g} dB "
+                f"allowed; the run must be longer")
 
         outside = after & (np.abs(gains - final_gain) > tolerance)
         times.append(ends[outside].max() - change if outside.any() else 0.0)

@@ -6,10 +6,11 @@
     python3 -m model.fit            the whole fit, model_agree and NPR
     python3 -m model.fit --steps    gain, pole and shelf from AC alone, the model's steps and its 75 ohm gains
 
-Three ngspice decks run in $SIGNOFF_DIR on the cells of $SIGNOFF_NETLIST: the fit
+Two ngspice decks run in $SIGNOFF_DIR on the cells of $SIGNOFF_NETLIST: the fit
 (AC and .noise from 0.3 to 2.5 GHz in each setting at each port, with gain, pole and
-low-frequency shelf fitted over the band), the two-tone transient of the cubic term in
-setting 4 at 50 ohm, and the transistors' top gain at 1.5 GHz, which the fit never sees.
+low-frequency shelf fitted over the band), which ends with the transistors' top gain at
+1.5 GHz that the fit never sees, and the two-tone transient of the cubic term in
+setting 4 at 50 ohm.
 The fitted model then runs in Icarus for its gains at 1.5 GHz and for the NPR. With
 --steps only the AC sweeps run, the transistors' gains at 1.5 GHz from a 75 ohm port
 are added, and the model, without cubic or noise, runs for its gains alone.
@@ -56,6 +57,11 @@ SEED          = 1
 
 MODEL_DIR = Path(__file__).resolve().parent
 
+# Every sweep solves its own operating point. The first Newton attempt never converges on
+# this circuit, so it is skipped, and gmin steps of 3 take half the iterations of steps of
+# 10 to the same point.
+OP_OPTIONS = "noopiter gminfactor=3"
+
 
 # ---- Decks ------------------------------------------------------------------
 
@@ -63,7 +69,8 @@ def tag(setting, ohms):
     return f"{setting}_{ohms}"
 
 
-def fit_deck(root, noise=True):
+def fit_deck(root, noise=True, checked=()):
+    """The fit's sweeps, then the transistors' gains at 1.5 GHz for the pairs checked"""
     control = []
     for ohms in PORTS:
         control += port_lines(ohms)
@@ -75,8 +82,12 @@ def fit_deck(root, noise=True):
                 control += [f"noise v(load) vs lin {POINTS} {FIT_LOW:g} {FIT_HIGH:g}",
                             "setplot previous",
                             f"wrdata fit_noise{tag(setting, ohms)}.txt onoise_spectrum"]
+    for setting, ohms in checked:
+        control += port_lines(ohms) + code_lines(setting)
+        control += [f"ac lin 1 {HELD_OUT:g} {HELD_OUT:g}",
+                    f"wrdata check_ac{tag(setting, ohms)}.txt v(port) v(load)"]
     return deck("coaxpga model fit: gain, pole, shelf and noise in the four settings at each port",
-                root, ["Vs src 0 0 ac 1"], control)
+                root, ["Vs src 0 0 ac 1", f".options {OP_OPTIONS}"], control)
 
 
 def tone_amplitude(dbm):
@@ -96,16 +107,7 @@ def twotone_deck(root):
     return deck(f"coaxpga model fit: two tones in setting {setting} at {ohms} ohm", root,
                 [f"Vs1 tone 0   0 sin(0 0.1 {TONE1:g})",
                  f"Vs2 src  tone 0 sin(0 0.1 {TONE2:g})",
-                 ".options method=gear reltol=1e-4"], control)
-
-
-def check_deck(root, pairs):
-    control = []
-    for setting, ohms in pairs:
-        control += port_lines(ohms) + code_lines(setting)
-        control += [f"ac lin 1 {HELD_OUT:g} {HELD_OUT:g}",
-                    f"wrdata check_ac{tag(setting, ohms)}.txt v(port) v(load)"]
-    return deck("coaxpga gain at 1.5 GHz, transistors", root, ["Vs src 0 0 ac 1"], control)
+                 f".options method=gear reltol=1e-4 {OP_OPTIONS}"], control)
 
 
 def transistor_gains(folder, pairs):
@@ -179,7 +181,9 @@ def code_number(setting, ohms):
 
 
 def write_stimulus(path, codes, samples):
-    np.savetxt(path, np.column_stack([codes, samples]), fmt=["%d", "%.9e"])
+    Path(path).write_text("".join(f"{code:d} {sample:.9e}\n"
+                                  for code, sample in zip(np.asarray(codes).tolist(),
+                                                          np.asarray(samples).tolist())))
 
 
 def play(folder, name, codes, samples):
@@ -258,10 +262,10 @@ def fit_figures(fits):
 
 def bench(root, folder):
     top = (1, 50)
-    ngspice(folder, "fit", fit_deck(root),
-            [f"fit_{kind}{tag(*pair)}.txt" for kind in ("gain", "noise") for pair in PAIRS])
+    ngspice(folder, "fit", fit_deck(root, checked=[top]),
+            [f"fit_{kind}{tag(*pair)}.txt" for kind in ("gain", "noise") for pair in PAIRS]
+            + [f"check_ac{tag(*top)}.txt"])
     ngspice(folder, "twotone", twotone_deck(root), [f"fit_twotone{tag(*CUBIC_PAIR)}.txt"])
-    ngspice(folder, "check", check_deck(root, [top]), [f"check_ac{tag(*top)}.txt"])
 
     fits = {pair: fit_setting(folder, *pair) for pair in PAIRS}
     transistors = transistor_gains(folder, [top])[top]
@@ -281,8 +285,9 @@ def bench(root, folder):
 
 def steps_bench(root, folder):
     checked = [(setting, 75) for setting in SETTINGS]
-    ngspice(folder, "fit", fit_deck(root, noise=False), [f"fit_gain{tag(*pair)}.txt" for pair in PAIRS])
-    ngspice(folder, "check", check_deck(root, checked), [f"check_ac{tag(*pair)}.txt" for pair in checked])
+    ngspice(folder, "fit", fit_deck(root, noise=False, checked=checked),
+            [f"fit_gain{tag(*pair)}.txt" for pair in PAIRS]
+            + [f"check_ac{tag(*pair)}.txt" for pair in checked])
 
     fits = {pair: gain_setting(folder, *pair)[0] for pair in PAIRS}
     transistors = transistor_gains(folder, checked)

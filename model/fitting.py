@@ -196,17 +196,20 @@ def carrier_bins(count, center_bin, notch):
 
 def multitone(bins, window, samples, total_dbm, seed):
     """Carriers on the given bins of a window of samples, seeded phases, total power at 50 ohm."""
+    bins = np.asarray(bins)
     if len(bins) == 0:
         raise MeasurementError("no carriers")
+    if np.any(bins < 1) or np.any(2 * bins >= samples):
+        raise MeasurementError("a carrier lies outside the spectrum of the samples")
     random = np.random.default_rng(seed)
     phases = random.uniform(0.0, 2.0 * np.pi, len(bins))
     power = 1e-3 * 10.0 ** (total_dbm / 10.0) / len(bins)
     amplitude = math.sqrt(2.0 * PORT_OHMS * power)
-    time = window / samples * np.arange(samples)
-    signal = np.zeros(samples)
-    for frequency_bin, phase in zip(bins, phases):
-        signal += amplitude * np.cos(2.0 * np.pi * frequency_bin / window * time + phase)
-    return signal
+
+    # one inverse FFT in place of a cosine for each carrier
+    spectrum = np.zeros(samples // 2 + 1, dtype=complex)
+    np.add.at(spectrum, bins, 0.5 * samples * amplitude * np.exp(1j * phases))
+    return np.fft.irfft(spectrum, samples)
 
 
 def npr_db(samples, loaded, notch):

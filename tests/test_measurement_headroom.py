@@ -24,7 +24,8 @@ def cells():
     ("gain_stage", "vss", "0"),
     ("gain_stage", "d", "xdut.d"),                  # a wire of the top level, two levels up
     ("bias", "pt", "xdut.pt"),
-    ("bias", "dr", "xdut.xbias.dr"),                # inside a leaf block
+    ("bias", "dr", "xdut.dr"),                      # a wire between two blocks
+    ("bias", "vdb", "xdut.xbias.vdb"),              # inside a leaf block
     ("match", "fb", "xdut.xmatch.fb"),
     ("buffer", "vdd", "vdd"),
 ])

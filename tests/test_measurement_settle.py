@@ -92,10 +92,37 @@ def test_changes_out_of_order(time_grid):
         settle_times(table, TONE, [0.5e-6, 0.3e-6])
 
 
+# ---- Gain still moving at the end of the run -------------------------------------
+# The tails are drawn on a 10 ps grid so that the block gains are about as quiet as
+# ngspice's (1e-4 dB), because the interpolation noise of coarser grids reads as drift.
+TAIL = 10 ** (0.4 / 20)
+
+
+@pytest.mark.parametrize("stop", [2.1e-6, 2.8e-6], ids=["2us_after", "2.7us_after"])
+def test_unsettled_tail(time_grid, stop):
+    table = modes_table(time_grid, [0.1e-6], [TAIL, 1.0], (1.5e-6,), stop=stop, step=10e-12)
+    with pytest.raises(MeasurementError, match="still moves .* the run must be longer"):
+        settle_times(table, TONE, [0.1e-6])
+
+
+def test_settled_tail(time_grid):
+    table = modes_table(time_grid, [0.1e-6], [TAIL, 1.0], (0.2e-6,), stop=2.1e-6, step=10e-12)
+    [measured] = settle_times(table, TONE, [0.1e-6])
+    target = crossing_time(TAIL, 1.0, 0.2e-6)
+    assert target - BLOCK <= measured <= target + 2 * BLOCK
+
+
+def test_final_window_too_few_blocks(time_grid):
+    table = modes_table(time_grid, [0.3e-6], [1.0, 2.0], (10e-9,), stop=0.6e-6)
+    with pytest.raises(MeasurementError, match="3 blocks in the final window .* needs 4"):
+        settle_times(table, TONE, [0.3e-6], final_window=3 * BLOCK)
+
+
 def write_small_modes(folder, write_table, time_grid):
+    # 20 ps keeps the interpolation noise of the block gains well below the drift limit
     changes = [0.1e-6, 0.2e-6]
     table = modes_table(time_grid, changes, [1.0, 0.5, 2.0], (4e-9, 8e-9), stop=0.3e-6,
-                        step=50e-12)
+                        step=20e-12)
     write_table(folder / "modes.txt", "time", table.scale,
                 [("v(port)", table.columns["v(port)"]), ("v(load)", table.columns["v(load)"])])
     return changes
@@ -153,7 +180,7 @@ def test_cli_bad_changes(case_dir, run_module, assert_cli_error):
 
 # ---- One change in each of two files ------------------------------------------
 def write_run(folder, name, write_table, time_grid, old, new, constant):
-    table = modes_table(time_grid, [21e-9], [old, new], (constant,), stop=0.12e-6, step=50e-12)
+    table = modes_table(time_grid, [21e-9], [old, new], (constant,), stop=0.12e-6, step=20e-12)
     write_table(folder / name, "time", table.scale,
                 [("v(port)", table.columns["v(port)"]), ("v(load)", table.columns["v(load)"])])
 
@@ -172,6 +199,12 @@ def test_cli_two_files(case_dir, write_table, time_grid, run_module, figures, co
     for name, target in zip(("settle1_us", "settle2_us"), expected):
         assert target - BLOCK <= values[name] * 1e-6 <= target + 2 * BLOCK + 1e-10
     assert values["settle_us"] == max(values["settle1_us"], values["settle2_us"])
+
+
+def test_cli_unsettled_tail(case_dir, write_table, time_grid, run_module, assert_cli_error):
+    write_run(case_dir, "wakeup.txt", write_table, time_grid, TAIL, 1.0, 60e-9)
+    assert_cli_error(run_module("settle", "--files", "wakeup.txt", "--changes", "21e-9",
+                                "--final", "40e-9", folder=case_dir), "wakeup.txt", "still moves")
 
 
 def test_cli_files_and_changes_differ(case_dir, write_table, time_grid, run_module,

@@ -111,9 +111,9 @@ scripts' own prints (`make layout`).
 | core (gain stage and attenuator) | layout/core.py | 155.8 um x 105.8 um | 16,485 um2 |
 | match | layout/match.py | 103.8 um x 81.9 um | 8,507 um2 |
 | buffer | layout/buffer.py | 183.6 um x 117.4 um | 21,555 um2 |
-| reference | layout/bias.py | 200.4 um x 66.3 um | 13,295 um2 |
-| bias | layout/bias.py | 333.7 um x 69.2 um | 23,102 um2 |
-| sum | | | 82,944 um2 |
+| reference | layout/bias.py | 339.9 um x 81.3 um | 27,641 um2 |
+| bias | layout/bias.py | 331.3 um x 69.2 um | 22,933 um2 |
+| sum | | | 97,121 um2 |
 
 The ladder holds 41 units of 75 fF (9, 7 and 8 in the ladder, 17 in C_c), placed
 common-centroid on a 5 x 9 array in a ring of dummy units tied to VSS, as layout/core.py prints
@@ -122,8 +122,8 @@ reference each OTA's input pair and load pair are interdigitated with end dummie
 the two PMOS mirror sets are rows of interdigitated unit fingers with end dummies, and the
 replica stack sits beside MR3B. Every large capacitor has its bottom plate on the node that its
 schematic line names second. Extraction gives each finger its own device, so the extracted netlists of the sign-off run hold
-271 MOS devices in every simulation: 104 in the core, 39 in the match, 46 in the buffer, and 26
-and 56 in the reference and the bias, whose end dummies are among them. The devices of the two
+327 MOS devices in every simulation: 104 in the core, 39 in the match, 46 in the buffer, and 48
+and 90 in the reference and the bias, whose end dummies are among them. The devices of the two
 modes are small and sit at row ends or in free room of their blocks, so no block grew but the
 core, by 2 um for the power-down pull-down on D.
 
