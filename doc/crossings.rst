@@ -9,8 +9,11 @@ coaxpga crossings
 Beside the seven corners of the sign-off run, every bench was run once at the crossings of the
 specification's ranges that no corner covers. The crossings are simulated by ``make crossings``
 (``signoff sim sim/crossings.toml`` with no mismatch samples), outside CI, with every block
-extracted from its layout and the wires between the blocks as estimated loads. Every figure
-below comes from that run on the circuit of this release.
+extracted from its layout and the wires between the blocks as estimated loads. The figures
+below come from that run on the release before the saturated bias, except the saturation
+margin, which was run again on the saturated bias (headroom bench alone, ``signoff sim
+sim/crossings.toml headroom``). The other benches were not run at the crossings on the
+saturated bias.
 
 1. Crossings
 ============
@@ -208,8 +211,9 @@ at ff_cold_wcs (-8.06 dB against -8 dB, in setting 2) and NF at ff_hot_lv (4.72 
 alone extracted (-8.23 dB), mostly to the match's own wiring and to the wire from the core to
 the match.
 
-The saturation margin of the project's own headroom row goes negative fast and hot: the VB1
-replica cascode MR3A reaches -49.3 mV at ff_hot_lv and -87.2 mV at ff_hot_wcs, in setting 1.
-It is finding B4 of the design review. No row of the specification moves there, so the case is
-kept here and under the unmet headroom row in signoff/pending, and is not a corner of the
-sign-off run.
+Before the saturated bias, the saturation margin of the project's own headroom row went
+negative fast and hot: the VB1 replica cascode MR3A reached -49.3 mV at ff_hot_lv and -87.2 mV
+at ff_hot_wcs, in setting 1 (finding B4 of the design review). The saturated bias has no such
+cascode. On it the smallest margins at the crossings are 60.5 mV at ff_hot_lv, 103.3 mV at
+ss_cold_lv, 123.0 mV at ff_hot_wcs, 185.1 mV at ff_cold_wcs and 226.8 mV at ss_cold_hv, and
+the drains of M1 and its replica stay within 7.8 mV of VD (row drain_levels, at ff_hot_wcs).

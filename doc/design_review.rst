@@ -836,7 +836,7 @@ a resistor with a shunt, which needs no saturation. The devices are listed in th
        in power-down by S_VB, with 2 pF against the RF on VO. D then sits in the middle of the
        stack at every corner, because the drop on RL moves with the corner.
    * - MR11 to MR14, MP1
-     - The M1 replica, four separate instances of 10.2 um (1/8.8 of M1), carrying MP1's 500 uA
+     - The M1 replica, four separate instances of 10.26 um (1/8.8 of M1), carrying MP1's 500 uA
        tracking current at the drain DR.
    * - MDB, MSH, MP1B
      - VB1 on a diode fed by a 300 uA tracking copy, trimmed by the shunt MSH. MP1B's current
@@ -968,7 +968,7 @@ every block extracted unless the schematic is named.
    * - R4
      - Step 1 to 2 grows when M1's drain is held in saturation at cold corners.
      - serious
-     - Replica at 10.2 um and four instances, M3 replica at 5.4 um in two instances
+     - Replica at 10.26 um and four instances, M3 replica at 5.4 um in two instances
        (failures 27 and 29).
      - Rows step and step_3sigma: 1.04 dB and 1.39 dB.
    * - R5
@@ -1016,3 +1016,47 @@ MR3C in settings 2 to 4. As for the reference loops, the amplifiers' own devices
 list. The drain_levels row holds the distance of DR (every setting) and of D (top setting) from
 VD at 20 mV, and the planted fault reference_inputs_swapped, which swaps VD and DR at the top
 level, is caught by it.
+
+11. Findings of the review of the drawn amplifier
+=================================================
+
+The review of the release with every block drawn raised seven findings (K1 to K7) and the
+review of the plan for the margins five (P1 to P5). Those that this release closes are listed
+in the table below with their runs. K2, K5, K6, P1, P2 and P5 concern the margins of S11, the
+settling with a larger DC block and the spread of the top gain, and are left to the margins
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 54
+
+   * - Id
+     - Finding
+     - Fix and run
+   * - K1, P4
+     - The reference current was the bench's ideal 100 uA, and a command bench could not
+       take another value from a row's ``at``.
+     - The fixture's iref is a parameter, and the command benches set it from signoff's
+       environment after the fixture (a test runs the headroom bench at 90 and 110 uA and sees
+       its figure move). Rows at 95 and 105 uA for the top gain, NF, lowest setting and S11, and
+       for the 75 ohm mode's S11 and NF at the top setting. ``make iref-range`` gives every row at
+       90 to 110 uA: the 50 ohm mode holds from 95 to 105 uA, the 75 ohm mode from about 98 uA,
+       so its two rows at 95 uA are open (datasheet, section 4.1).
+   * - K3
+     - The step error at three sigma was 1.29 to 1.42 dB on three draws, near the 1.5 dB limit.
+     - Section 10.3 gives the share of each current path. Four M1 replicas and two M3
+       replicas. Row step_3sigma: 1.39 dB at ss_cold on the sign-off seeds, 1.2 dB not reached,
+       because the nominal step error at ss_cold (0.89 dB) is set by the spread of step 1 to 2
+       over corners, which the top gain and the lowest setting bound from both sides.
+   * - K4, P3
+     - Bias devices in triode (MP2 at -6.0 mV at ss_hot, MR3A at -78 mV fast and hot).
+     - The saturated bias of section 10, reviewed before it was built (R1 to R10). No device is
+       in triode at any corner or crossing. The headroom row stays open at 59.9 mV (ss_hot),
+       where the gain stage's own stack sets it.
+   * - K7
+     - The settling measure took the final gain without checking that it had stopped moving.
+     - The measure refuses a run whose gain would still move by more than a quarter of the
+       0.1 dB band after its final window, from the slopes of the window's two halves, with tests
+       on a tail that has settled and one that has not. The change from setting 1 to 2 then
+       proved too short (0.03 to 0.04 dB still to come at tt and ss_hot) and now runs 1 us.
+       Row settling: 1.40 us at ss_cold.

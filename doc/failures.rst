@@ -195,8 +195,8 @@ The failures of the circuit are listed in the table below, with their cause and 
        extracted, 30 samples).
      - The old stack pulled M1's drain low at cold corners, which hid the spread of gm1 over
        gm3, and the replica pair's channel-length draw set 57 % of the step's spread.
-     - Replica at 10.2 um in four instances, M3 replica in two instances. 0.93 dB nominal and
-       1.40 dB at three sigma at ss_cold on the same view.
+     - Replica at 10.26 um in four instances, M3 replica in two instances. 0.89 dB nominal and
+       1.39 dB at three sigma at ss_cold with every block extracted (row step_3sigma).
    * - 28
      - With four replicas and MP2 at 20 fingers, the replica loop kept 57.9 deg and the tracking
        loop 60.6 deg at ff_cold (bias_stab, schematic).
@@ -227,6 +227,15 @@ The failures of the circuit are listed in the table below, with their cause and 
        tracking loop (layout/bias.py).
      - Every loop was spaced by XCT's width, and RT1's end moved right of RTT's.
      - Each loop is spaced by its own capacitor, and A1's tail route passes under RTT's end.
+   * - 34
+     - The settling row gave no value at tt and ss_hot: the new drift check refused the change
+       from setting 1 to 2, whose gain still moved 0.13 to 0.17 dB/us at the end of its 0.5 us
+       run (every block extracted).
+     - Setting 2's gain falls by about 0.07 dB after the change, from 4.89 dB at 0.1 us to
+       4.82 dB at 0.5 us at ss_hot, well inside the 0.1 dB band. The tail was not traced to a
+       node.
+     - The change from 1 to 2 runs 1 us. Row settling: 1.40 us at ss_cold, set by the change
+       from 2 to 1.
 
 2. Bench and tool traps
 =======================

@@ -19,8 +19,8 @@ bias comes from the 100 uA reference current at IREF. PD high powers the block d
          |                                        | G3        +--> buffer: C_AB - Mb - sink --> 20 pF --> RFOUT
          +---> cmim ladder - S1..S3 - X - C_c ----+
                ladder ground S6, S7 (settings 3, 4)
- IREF ---> reference: V_REF on the pin, fixed-current loop, rsil tracking loop
-      ---> bias: PMOS mirror sets, replica stacks ---> VB1, VB3, VBN, VBF
+ IREF ---> reference: V_REF on the pin, fixed-current loop, rsil tracking loop, drain-level loops
+      ---> bias: PMOS mirror sets, M1 and M3 replicas, shunts ---> VB1, VB3, VBN, VBF
  PD   ---> every block: loop tails and copies off, bias lines and floating nodes to a rail
 ```
 
@@ -28,9 +28,12 @@ IREF flows into a resistor of rppd and rsil, so the IREF pin carries the referen
 OTA loops force it across an equal resistor, for the fixed currents of the sinks, and across an
 rsil resistor, for the gain stage. The gain-stage current in every setting therefore follows the
 rsil load, and the drop on RL stays within the spread of the reference resistor over corners.
-The PMOS mirror sets are simple mirrors of interdigitated unit fingers, because the copy under
-VB3 has almost no voltage to spare at 1.08 V. The cascode is on the NMOS side, where the M1
-replica sits under an M3 replica.
+The PMOS mirror sets are simple mirrors of interdigitated unit fingers. A divider of VO sets a
+drain level VD at 0.46 VO, and two more OTA loops in the reference hold the M1 replica's drain
+and the gain stage's D at VD: one through a shunt beside the diode that gives VB1, the other
+through a shunt on VB3, which a resistor from VDD feeds at top gain. No cascode stands in the
+replica stack, and no bias device works in triode at any corner (doc/design_review.rst,
+section 10). In settings 2 to 4 a PMOS copy steered into an M3 and S4 replica sets VB3.
 
 ## 1 Results
 
@@ -41,40 +44,48 @@ that run (tt, ss_hot, ff_cold, ss_cold, ss_cold_bcs, ss_hot_bcs, tt_hot_lv_bcs).
 
 | Figure | tt, extracted | Worst corner, extracted | Limit | Bench |
 |---|---|---|---|---|
-| Gain, setting 1, 1.5 GHz, transient from zero supply | 10.07 dB | 8.23 dB (ss_cold_bcs) | at least 7 dB | tran |
-| Gain, setting 1, 2.5 GHz | 9.00 dB | 7.37 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
-| Gain, setting 1, 2.5 GHz, ten mismatch samples | | 7.22 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
-| Gain, setting 4, 1.5 GHz | -9.30 dB | | -13 to -9 dB at tt | ac |
-| Largest step error, 0.3 to 2.5 GHz | 0.82 dB | 1.03 dB (ff_cold) | at most 1.5 dB | ac |
-| Largest step error, ten mismatch samples at every corner | | 1.08 dB | at most 1.5 dB | ac |
-| Largest step error, mean plus three sigma of 30 samples | | 1.33 dB (ss_hot) | at most 1.5 dB | ac |
-| Largest S11, 0.3 to 2.5 GHz, all settings | -8.39 dB | -8.28 dB (ss_cold) | at most -8 dB | ac |
-| Largest NF, 0.3 to 2.5 GHz, setting 1 | 3.88 dB | 4.81 dB (tt_hot_lv_bcs) | at most 5 dB (stretch 4 dB at tt) | noise |
-| IIP3, setting 4, referred to the port | +20.4 dBm | +17.1 dBm (ss_hot) | at least -3 dBm | twotone |
-| Largest supply power over the settings | 16.7 mW | | at most 20 mW at tt | power |
-| Smallest phase margin, active feedback (port at 50 ohm and open) | 74.2 deg | 65.1 deg (ss_hot) | at least 45 deg | stab |
-| Smallest phase margin, bias loops | 73.0 deg | 68.2 deg (ff_cold) | at least 45 deg | bias_stab |
-| Settling after a change of setting | 0.97 us | 1.43 us (ss_cold) | at most 1.5 us | modes |
-| Smallest saturation margin | 77 mV | -6.0 mV (ss_hot) | at least 100 mV | headroom |
-| Model against transistors, top gain at 1.5 GHz | 0.001 dB | 0.004 dB (ff_cold) | at most 0.5 dB | model (model) |
-| Largest step error of the model at 1.5 GHz | 0.65 dB | 0.91 dB (ff_cold) | at most 1.5 dB | model_steps (model) |
-| NPR, setting 4, 256 carriers, -10 dBm | 60.0 dB | 55.2 dB (ss_hot) | at least 35 dB (stretch) | model (model) |
-| 75 ohm: gain, setting 1, 2.5 GHz | 9.00 dB | 7.37 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
-| 75 ohm: largest step error | 0.82 dB | 1.03 dB (ff_cold) | at most 1.5 dB | ac |
-| 75 ohm: largest step error, ten mismatch samples | | 1.05 dB (ff_cold) | at most 1.5 dB | ac |
-| 75 ohm: S11, setting 1 | -9.33 dB | -8.05 dB (tt_hot_lv_bcs) | at most -8 dB | ac |
+| Gain, setting 1, 1.5 GHz, transient from zero supply | 10.11 dB | 8.60 dB (tt_hot_lv_bcs) | at least 7 dB | tran |
+| Gain, setting 1, 2.5 GHz | 8.97 dB | 7.38 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
+| Gain, setting 1, 2.5 GHz, ten mismatch samples | | 7.13 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
+| Gain, setting 1, 2.5 GHz, IREF 95 and 105 uA | | 7.05 dB (tt_hot_lv_bcs, 95 uA) | at least 7 dB | ac |
+| Gain, setting 4, 1.5 GHz | -9.21 dB | -9.08 dB (tt, 105 uA) | -13 to -9 dB at tt | ac |
+| Largest step error, 0.3 to 2.5 GHz | 0.83 dB | 1.04 dB (ff_cold) | at most 1.5 dB | ac |
+| Largest step error, ten mismatch samples at every corner | | 1.12 dB (ss_cold) | at most 1.5 dB | ac |
+| Largest step error, mean plus three sigma of 30 samples | | 1.39 dB (ss_cold) | at most 1.5 dB | ac |
+| Largest S11, 0.3 to 2.5 GHz, all settings | -8.38 dB | -8.28 dB (ss_cold) | at most -8 dB | ac |
+| Largest S11, all settings, IREF 95 and 105 uA | | -8.27 dB (ss_cold, 105 uA) | at most -8 dB | ac |
+| Largest NF, 0.3 to 2.5 GHz, setting 1 | 3.86 dB | 4.76 dB (tt_hot_lv_bcs) | at most 5 dB (stretch 4 dB at tt) | noise |
+| Largest NF, setting 1, IREF 95 and 105 uA | | 4.86 dB (tt_hot_lv_bcs, 95 uA) | at most 5 dB | noise |
+| IIP3, setting 4, referred to the port | +20.3 dBm | +16.9 dBm (ss_hot) | at least -3 dBm | twotone |
+| Largest supply power over the settings | 17.5 mW | | at most 20 mW at tt | power |
+| Smallest phase margin, active feedback (port at 50 ohm and open) | 73.5 deg | 64.7 deg (ss_hot) | at least 45 deg | stab |
+| Smallest phase margin, bias loops | 73.0 deg | 68.3 deg (ff_cold) | at least 45 deg | bias_stab |
+| Settling after a change of setting | 0.85 us | 1.40 us (ss_cold) | at most 1.5 us | modes |
+| Smallest saturation margin | 145 mV | 59.9 mV (ss_hot) | at least 100 mV (open) | headroom |
+| Drain levels of M1 and its replica from VD | 4.5 mV | 5.0 mV (ss_hot) | at most 20 mV | headroom |
+| Model against transistors, top gain at 1.5 GHz | 0.001 dB | 0.003 dB (ff_cold) | at most 0.5 dB | model (model) |
+| Largest step error of the model at 1.5 GHz | 0.66 dB | 0.93 dB (ff_cold) | at most 1.5 dB | model_steps (model) |
+| NPR, setting 4, 256 carriers, -10 dBm | 59.9 dB | 54.9 dB (ss_hot) | at least 35 dB (stretch) | model (model) |
+| 75 ohm: gain, setting 1, 2.5 GHz | 8.97 dB | 7.38 dB (tt_hot_lv_bcs) | at least 7 dB | ac |
+| 75 ohm: largest step error | 0.83 dB | 1.04 dB (ff_cold) | at most 1.5 dB | ac |
+| 75 ohm: largest step error, ten mismatch samples | | 1.06 dB (ff_cold) | at most 1.5 dB | ac |
+| 75 ohm: S11, setting 1 | -9.44 dB | -8.15 dB (tt_hot_lv_bcs) | at most -8 dB | ac |
+| 75 ohm: S11, setting 1, IREF 95 and 105 uA | | -7.76 dB (tt_hot_lv_bcs, 95 uA) | at most -8 dB (open) | ac |
 | 75 ohm: largest S11, all settings | -6.08 dB | -5.96 dB (ff_cold) | at most -8 dB (open) | ac |
-| 75 ohm: largest NF, setting 1 | 4.03 dB | 4.98 dB (tt_hot_lv_bcs) | at most 5 dB | noise |
-| 75 ohm: IIP3, setting 4 | | +17.4 dBm (ss_hot) | at least -3 dBm, at ss_hot and ss_cold | twotone_z75 |
-| 75 ohm: smallest phase margin (port at 75 ohm and open) | 78.2 deg | 68.6 deg (ss_hot) | at least 45 deg | stab |
+| 75 ohm: largest NF, setting 1 | 4.02 dB | 4.93 dB (tt_hot_lv_bcs) | at most 5 dB | noise |
+| 75 ohm: largest NF, setting 1, IREF 95 and 105 uA | | 5.03 dB (tt_hot_lv_bcs, 95 uA) | at most 5 dB (open) | noise |
+| 75 ohm: IIP3, setting 4 | | +17.2 dBm (ss_hot) | at least -3 dBm, at ss_hot and ss_cold | twotone_z75 |
+| 75 ohm: smallest phase margin (port at 75 ohm and open) | 77.5 deg | 68.2 deg (ss_hot) | at least 45 deg | stab |
 | 75 ohm: model against transistors, four settings at 1.5 GHz | 0.007 dB | 0.028 dB (ss_hot) | at most 0.5 dB | model_steps (model) |
-| Power-down: current into VDD | 0.57 uA | 2.25 uA (tt_hot_lv_bcs) | at most 1 uA at tt, 10 uA at every corner | powerdown |
-| Power-down: largest level beyond a rail, 2.5 to 3 us | 0.47 mV | 0.63 mV (ss_hot) | at most 50 mV | powerdown |
-| Wake-up to within 0.1 dB of the top gain | 1.09 us | 1.66 us (ss_cold) | at most 2 us at tt, ss_cold, ff_cold | wakeup |
+| Power-down: current into VDD | 0.58 uA | 2.27 uA (tt_hot_lv_bcs) | at most 1 uA at tt, 10 uA at every corner | powerdown |
+| Power-down: largest level beyond a rail, 2.5 to 3 us | 0.46 mV | 0.64 mV (ss_hot) | at most 50 mV | powerdown |
+| Wake-up to within 0.1 dB of the top gain | 0.88 us | 1.57 us (ss_cold) | at most 2 us at tt, ss_cold, ff_cold | wakeup |
 
-Every row is met except two, which stay in signoff/pending with their best figures: the
-project's own saturation-margin row, and S11 from 75 ohm in settings 2 to 4, which the
-capacitance on RFIN holds near -6 to -7.5 dB (doc/design_review.rst, section 9). The 75 ohm and
+Every row is met except four, which stay in signoff/pending with their best figures: the
+project's own saturation-margin row, which the gain stage's stack and the buffer's sink hold
+near 60 mV at ss_hot, S11 from 75 ohm in settings 2 to 4, which the capacitance on RFIN holds
+near -6 to -7.5 dB (doc/design_review.rst, section 9), and the 75 ohm mode's S11 and NF at the
+top setting with the reference current 5 % low (section 1.1). The 75 ohm and
 power-down rows are the project's own. The model rows come from the real-number model, fitted at each corner
 from the transistors of the same run; the others come from the transistors. Each drawn block
 also has a configuration of its own, with zero DRC errors, an LVS match and one row on that
@@ -82,20 +93,45 @@ block alone at tt, ss_hot and ff_cold, as listed below.
 
 | Configuration | Cells | Row of its own, worst of the three corners |
 |---|---|---|
-| signoff/core.toml | core | largest step error over ten samples a corner, 1.16 dB (at most 1.5 dB) |
+| signoff/core.toml | core | largest step error over ten samples a corner, 1.19 dB (at most 1.5 dB) |
 | signoff/match.toml | match | follower gain from VO to FB at 2.5 GHz, -4.33 dB (at least -4.8 dB) |
 | signoff/buffer.toml | buffer | buffer gain from VO into the load at 2.5 GHz, -3.54 dB (at least -3.6 dB) |
-| signoff/bias.toml | reference, bias | input-pair current set by VB1 and VB3, 3.80 to 4.89 mA (3.25 to 6 mA) |
+| signoff/bias.toml | reference, bias | input-pair current set by VB1 and VB3, 3.81 to 4.88 mA (3.25 to 6 mA) |
 
-Six planted faults are caught in the sign-off runs of `make check`. The match's HG pin wired to T1 at the top level
-fails the S11 row (-0.57 dB at ss_cold). The PMOS copy for the M1 replica pasted from the
-tracking PMOS fails the model's step row (2.80 dB at ff_cold). The match's Z75 pin left on VSS
-fails the 75 ohm NF row (5.10 dB at tt_hot_lv_bcs), and the bias's PD pin wired to Z75 fails the
-typical power-down current row (8.78 uA at tt). A ladder unit drawn on the wrong
-tap fails the core's LVS, and the buffer sink's gate strapped to VBF fails the buffer's LVS.
+Seven planted faults are caught in the sign-off runs of `make check`. The match's HG pin wired
+to T1 at the top level fails the S11 row (-0.59 dB at ss_cold). The PMOS copy for the M1
+replica pasted from MP1B (10 unit fingers for 16) fails the model's step row (3.22 dB at
+ff_cold). The match's Z75 pin left on VSS fails the 75 ohm NF row (5.05 dB at tt_hot_lv_bcs),
+and the bias's PD pin wired to Z75 fails the typical power-down current row (705 uA at tt). The
+reference's VD and DR pins swapped at the top level latch the replica's loop and fail the
+drain-level row (801 mV at tt_hot_lv_bcs). A ladder unit drawn on the wrong tap fails the
+core's LVS, and the buffer sink's gate strapped to VBF fails the buffer's LVS.
 The crossings outside CI are recorded in doc/crossings.rst, the review findings and the budgets
 of the thin rows in doc/design_review.rst, and the full characteristics, curves and model in
 doc/datasheet.rst.
+
+### 1.1 Reference current
+
+Every bench takes the reference current from the fixture's parameter iref (100 uA), and the
+command benches take it from the environment that signoff sets for a row's `at`. Rows of the
+project's own run at 95 and 105 uA at the corner where each figure is worst: the top gain at
+2.5 GHz, NF, S11 from 75 ohm and NF from 75 ohm at tt_hot_lv_bcs, the lowest setting at tt and
+S11 at ss_cold. `make iref-range` runs every bench at the corners where its rows are worst, at
+90, 95, 105 and 110 uA, outside CI. The rows that limit the range in that run (every block
+extracted) are listed below, with their figure at each current. Every other row holds at all
+four currents, apart from the two rows that are open at 100 uA too.
+
+| Row, corner | 90 uA | 95 uA | 100 uA | 105 uA | 110 uA | Limit |
+|---|---|---|---|---|---|---|
+| Top gain at 2.5 GHz, tt_hot_lv_bcs | 6.68 dB | 7.05 dB | 7.38 dB | 7.68 dB | 7.95 dB | at least 7 dB |
+| Lowest setting at 1.5 GHz, tt | -9.51 dB | -9.35 dB | -9.21 dB | -9.08 dB | -8.96 dB | -13 to -9 dB |
+| S11, all settings, worst corner | -7.84 dB | -8.28 dB | -8.28 dB | -8.27 dB | -8.26 dB | at most -8 dB |
+| NF from 75 ohm, tt_hot_lv_bcs | 5.14 dB | 5.03 dB | 4.93 dB | 4.84 dB | 4.77 dB | at most 5 dB |
+| S11 from 75 ohm, top setting, tt_hot_lv_bcs | -7.35 dB | -7.76 dB | -8.15 dB | -8.52 dB | -8.87 dB | at most -8 dB |
+
+In the 50 ohm mode every row holds from 95 to 105 uA, and by interpolation from about 94 to
+108 uA. In the 75 ohm mode the top setting's S11 and NF hold from about 98 and 96 uA, so the
+mode holds from about 98 to 108 uA, and its two rows at 95 uA stay open in signoff/pending.
 
 The gain setting is a set of static pins that drive switch gates, so the block has no logic.
 There is no logic testbench, Icarus reset test or OpenROAD flow for that reason.
@@ -119,8 +155,10 @@ The ladder holds 41 units of 75 fF (9, 7 and 8 in the ladder, 17 in C_c), placed
 common-centroid on a 5 x 9 array in a ring of dummy units tied to VSS, as layout/core.py prints
 it. In the match M2 sits beside its sink MS, and in the buffer MB beside its sink MSB. In the
 reference each OTA's input pair and load pair are interdigitated with end dummies. In the bias
-the two PMOS mirror sets are rows of interdigitated unit fingers with end dummies, and the
-replica stack sits beside MR3B. Every large capacitor has its bottom plate on the node that its
+the two PMOS mirror sets are rows of interdigitated unit fingers with end dummies, and the four
+M1 replicas sit in one row at equal pitch beside the VB1 diode, its shunt, the VB3 shunt and the
+two M3 replicas. The drain-level amplifiers A1 and A3 are drawn in the reference like its two
+loops. Every large capacitor has its bottom plate on the node that its
 schematic line names second. Extraction gives each finger its own device, so the extracted netlists of the sign-off run hold
 327 MOS devices in every simulation: 104 in the core, 39 in the match, 46 in the buffer, and 48
 and 90 in the reference and the bias, whose end dummies are among them. The devices of the two
@@ -149,6 +187,8 @@ that row, with every pin on their top edges.
 | VB1 and VB3, bias up to the core | 230 um | 23 fF each |
 | VBN and VBF, bias to the match and the buffer | 150 um | 15 fF each |
 | PR, PT, SR and ST, along the reference and the bias | 160 um | 16 fF each |
+| D, core down to the reference | 230 um | 23 fF |
+| VD, DR, G1 and G3H, along the reference and the bias | 160 um | 16 fF each |
 
 The pictures below were drawn by the layout scripts: the core by layout/core.py, the match by
 layout/match.py, the buffer by layout/buffer.py, and the reference and the bias by
@@ -170,6 +210,7 @@ The commands are listed below.
 | `make` | Draws every block, runs every bench at the seven corners through `signoff sim`, and prints the table of results. |
 | `make layout` | Writes build/gds/*.gds and redraws the layout pictures in doc/. |
 | `make crossings` | Runs every bench once at the crossings in sim/crossings.toml, outside CI. |
+| `make iref-range` | Runs every bench at the corners where its rows are worst, at IREF of 90, 95, 105 and 110 uA, outside CI. |
 | `make budget` | Runs the thin rows (S11, NF, top gain under mismatch, settling) with the blocks extracted one at a time, from all schematic to all drawn, outside CI. |
 | `make noise-shares` | Prints each device's share of the noise factor at tt, on the schematic. |
 | `make model-test` | Runs the model's self-checking testbench in Icarus Verilog. |
@@ -183,45 +224,48 @@ verdict and signoff/pending, and closes with a line `N passed, N failed` that co
 cases and the sign-off runs as one more. It fails when any configuration in signoff/ gives no
 verdict or says FAIL or ERROR.
 
-On 8 cores `.ci/run` took 12 min 4 s on a clean clone with an empty HOME and shared/ beside
-it, and 66.9 CPU-minutes (user 65 min 11 s plus sys 1 min 41 s of `time bash .ci/run`). A
-characterisation run (`make characterize`, two runs at a time) shared the machine for most of
-that time. On 2 cores the same CPU time needs at least 33.5 minutes of CI's 120 (estimated, not
-run). The release before the two modes took 34.8 CPU-minutes. The modes added the benches
-powerdown, wakeup and twotone_z75, the 75 ohm cases of ac, noise and stab, ten mismatch samples
-of the 75 ohm step, and two planted faults. The model bench got cheaper, because its two-tone
-fit now runs in setting 4 alone.
+On 8 cores `.ci/run` took 23 min 37 s on a clean clone with an empty HOME and shared/ beside
+it, and 136.8 CPU-minutes (user 135 min 5 s plus sys 1 min 45 s of `time bash .ci/run`), with
+nothing else running. That is over the budget of 60 CPU-minutes, and the item stands in
+signoff/pending. On 2 cores the same CPU time needs at least 68 minutes of CI's 120 (estimated,
+not run). The release before the saturated bias was recorded at 66.9 CPU-minutes, but the
+machine has since run slower: its tran bench at tt took 75.3 s of CPU in this session against
+45 s in its own record, and 93.5 s on the present circuit beside it, so about 1.7 times of the
+rise is the machine and 1.24 times the circuit. The circuit adds 56 extracted devices in the
+reference and the bias (327 in all against 271), two loops to bias_stab, rows at 95 and 105 uA
+(about 1 CPU-minute), a planted fault, and 0.5 us to the change from setting 1 to 2 of modes,
+which the settling measure's drift check needs. The ac, stab and model benches were made
+cheaper (the first Newton attempt of each operating point, which never converges on this
+circuit, is skipped, and gmin steps of 3 reach the same point; the model's multitone is one
+inverse FFT), with every figure unchanged at tt, ss_cold and ff_cold to printed precision.
 
-The time of each bench over its corners in the sign-off run of coaxpga is given below, in
-seconds, from the file times of each run's own folder (`python3 -m measurement.cost
+The time of each bench over its corners in the sign-off run of coaxpga of that CI run is given
+below, in seconds, from the file times of each run's own folder (`python3 -m measurement.cost
 build/signoff/coaxpga/spec`). Each run is one single-threaded ngspice or command, and the
-samples count towards their corner.
+samples count towards their corner. The rows at 95 and 105 uA took 44 s (ac) and 8 s (noise) of these.
 
 | bench | ff_cold | ss_cold | ss_cold_bcs | ss_hot | ss_hot_bcs | tt | tt_hot_lv_bcs | total |
 |---|---|---|---|---|---|---|---|---|
-| ac | 70 | 228 | 90 | 155 | 81 | 62 | 44 | 732 |
-| bias_stab | 8 | 12 | 11 | 7 | 11 | 10 | 6 | 66 |
-| headroom | 4 | 5 | 4 | 3 | 3 | 3 | 3 | 24 |
-| model | 81 | 89 | 87 | 76 | 80 | 79 | 82 | 573 |
-| model_steps | 14 | 12 | 15 | 8 | 13 | 11 | 9 | 82 |
-| modes | 84 | 96 | 89 | 104 | 85 | 156 | 121 | 736 |
-| noise | 3 | 3 | 3 | 2 | 3 | 3 | 3 | 19 |
-| power |  |  |  |  |  | 12 |  | 12 |
-| powerdown | 11 | 11 | 10 | 11 | 11 | 14 | 12 | 81 |
-| stab | 18 | 23 | 30 | 16 | 21 | 22 | 21 | 152 |
-| tran | 48 | 51 | 48 | 54 | 47 | 45 | 42 | 336 |
-| twotone | 49 | 56 | 47 | 55 | 60 | 55 | 49 | 371 |
-| twotone_z75 |  | 47 |  | 54 |  |  |  | 101 |
-| wakeup | 72 | 86 |  |  |  | 142 |  | 299 |
-| all |  |  |  |  |  |  |  | 3583 |
+| ac | 73 | 332 | 113 | 247 | 79 | 108 | 101 | 1053 |
+| bias_stab | 42 | 55 | 56 | 51 | 53 | 55 | 42 | 355 |
+| headroom | 9 | 10 | 10 | 7 | 9 | 7 | 8 | 62 |
+| model | 152 | 150 | 164 | 160 | 153 | 156 | 142 | 1076 |
+| model_steps | 12 | 15 | 16 | 12 | 15 | 14 | 14 | 98 |
+| modes | 294 | 290 | 305 | 319 | 294 | 407 | 366 | 2275 |
+| noise | 5 | 4 | 4 | 3 | 6 | 5 | 12 | 39 |
+| power |  |  |  |  |  | 25 |  | 25 |
+| powerdown | 29 | 26 | 31 | 25 | 26 | 30 | 26 | 193 |
+| stab | 21 | 42 | 34 | 28 | 22 | 33 | 27 | 207 |
+| tran | 113 | 119 | 110 | 116 | 110 | 114 | 110 | 791 |
+| twotone | 103 | 108 | 107 | 114 | 111 | 106 | 125 | 773 |
+| twotone_z75 |  | 120 |  | 98 |  |  |  | 218 |
+| wakeup | 132 | 167 |  |  |  | 232 |  | 531 |
+| all |  |  |  |  |  |  |  | 7695 |
 
-The runs that the modes added take, in this run: powerdown 81 s (four 3 us transients a
-corner), wakeup 299 s at three corners, twotone_z75 101 s at two corners, and the 75 ohm halves
-of ac, noise and stab about half of those benches' times (ac also holds the mismatch samples).
-
-The long benches were rebuilt for speed without changing what their rows measure. Each new deck
-was run beside the old one on the same circuit (core extracted, the other blocks schematic, the
-buffer without its estimated loads) at tt and at its row's worst corner, as listed below.
+For the release with the modes, the long benches were rebuilt for speed without changing what
+their rows measure. Each new deck was run beside the old one on the same circuit (core
+extracted, the other blocks schematic, the buffer without its estimated loads) at tt and at its
+row's worst corner, as listed below.
 
 | Bench | Change | tt, old and new | Worst corner, old and new | Time at tt, old and new |
 |---|---|---|---|---|
