@@ -240,7 +240,11 @@ def characteristics(spec, run, modes=False):
             continue
         bench, name = row["figure"].split(".")
         corners = row.get("corners", CORNERS)
-        values = [figure(spec, bench, corner, name) for corner in corners]
+        runs = corners
+        if "at" in row:
+            runs = [f"{corner}_{key}_{float(value)}" for corner in corners
+                    for key, swept in row["at"].items() for value in swept]
+        values = [figure(spec, bench, run_name, name) for run_name in runs]
         if "min" in row and "max" in row:
             limit = f"{row['min']:g} to {row['max']:g}"
         elif "min" in row:
@@ -249,7 +253,7 @@ def characteristics(spec, run, modes=False):
             limit = f"at most {row['max']:g}"
         if row.get("stretch"):
             limit += " (stretch)"
-        typical = number(figure(spec, bench, "tt", name)) if "tt" in corners else "-"
+        typical = number(figure(spec, bench, "tt", name)) if runs is corners and "tt" in corners else "-"
         low, high = spread(values)
         source = "model" if bench.startswith("model") else SOURCE
         rows.append((row["name"], limit, low, typical, high, row.get("unit", ""), source))
@@ -259,7 +263,8 @@ def characteristics(spec, run, modes=False):
     else:
         caption = (f"Every row of the 50 ohm mode is given below from the {run}, over its seven "
                    "corners (min and max) and at tt (typ). The rows with mismatch samples are in "
-                   "the mismatch section.")
+                   "the mismatch section, and the rows named _iref give the spread over 95 and "
+                   "105 uA of reference current at their own corner.")
     return table(caption, ("row", "limit", "min", "typ", "max", "unit", "source"), rows)
 
 

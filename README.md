@@ -226,9 +226,10 @@ verdict or says FAIL or ERROR.
 
 On 8 cores `.ci/run` took 23 min 37 s on a clean clone with an empty HOME and shared/ beside
 it, and 136.8 CPU-minutes (user 135 min 5 s plus sys 1 min 45 s of `time bash .ci/run`), with
-nothing else running. That is over the budget of 60 CPU-minutes, and the item stands in
-signoff/pending. On 2 cores the same CPU time needs at least 68 minutes of CI's 120 (estimated,
-not run). The release before the saturated bias was recorded at 66.9 CPU-minutes, but the
+nothing else running. A second clean-clone run, after the documents of this release, took
+24 min 34 s and 127.2 CPU-minutes with a characterisation run of two jobs beside it. Both are
+over the budget of 60 CPU-minutes, and the item stands in signoff/pending. On 2 cores the same
+CPU time needs at least 68 minutes of CI's 120 (estimated, not run). The release before the saturated bias was recorded at 66.9 CPU-minutes, but the
 machine has since run slower: its tran bench at tt took 75.3 s of CPU in this session against
 45 s in its own record, and 93.5 s on the present circuit beside it, so about 1.7 times of the
 rise is the machine and 1.24 times the circuit. The circuit adds 56 extracted devices in the
