@@ -103,7 +103,9 @@ budget: $(VENV)/.installed layout
 	done
 
 # Every bench at the corners where its rows are worst, at four reference currents, the four
-# currents side by side. Each run's log gives the status of every row at that current.
+# currents side by side. --corner puts every row of a bench at the listed corners, so a row
+# that the configuration holds at other corners (gain_low_1g5 at tt, say) must be read at its
+# own corners in build/iref/*/BENCH/spec/values.csv. A run without a result fails the target.
 IREF_VALUES := 90e-6 95e-6 105e-6 110e-6
 IREF_RUNS   := ac:tt,ff_cold,ss_cold,tt_hot_lv_bcs noise:tt_hot_lv_bcs tran:tt_hot_lv_bcs \
                power:tt stab:ss_hot bias_stab:ff_cold modes:ss_cold headroom:ss_hot \
@@ -120,8 +122,8 @@ iref-range: $(VENV)/.installed layout
 	        grep -q '^Not a sign-off' $$out.log || echo "$$iref no result: $$bench"; \
 	      done > build/iref/$$iref.log ) & \
 	done; wait
-	@cat build/iref/*.log
 	@for iref in $(IREF_VALUES); do grep -h '^row ' build/iref/$$iref/*.log | sed "s/^/$$iref /"; done
+	@! grep -h 'no result' build/iref/*.log
 
 # Noise shares device by device, which need the core's schematic.
 noise-shares: $(VENV)/.installed

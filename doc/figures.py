@@ -240,10 +240,11 @@ def characteristics(spec, run, modes=False):
             continue
         bench, name = row["figure"].split(".")
         corners = row.get("corners", CORNERS)
+        swept = "at" in row
         runs = corners
-        if "at" in row:
+        if swept:
             runs = [f"{corner}_{key}_{float(value)}" for corner in corners
-                    for key, swept in row["at"].items() for value in swept]
+                    for key, values in row["at"].items() for value in values]
         values = [figure(spec, bench, run_name, name) for run_name in runs]
         if "min" in row and "max" in row:
             limit = f"{row['min']:g} to {row['max']:g}"
@@ -253,7 +254,7 @@ def characteristics(spec, run, modes=False):
             limit = f"at most {row['max']:g}"
         if row.get("stretch"):
             limit += " (stretch)"
-        typical = number(figure(spec, bench, "tt", name)) if runs is corners and "tt" in corners else "-"
+        typical = number(figure(spec, bench, "tt", name)) if not swept and "tt" in corners else "-"
         low, high = spread(values)
         source = "model" if bench.startswith("model") else SOURCE
         rows.append((row["name"], limit, low, typical, high, row.get("unit", ""), source))
