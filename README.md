@@ -81,6 +81,9 @@ that run (tt, ss_hot, ff_cold, ss_cold, ss_cold_bcs, ss_hot_bcs, tt_hot_lv_bcs).
 | Power-down: largest level beyond a rail, 2.5 to 3 us | 0.46 mV | 0.64 mV (ss_hot) | at most 50 mV | powerdown |
 | Wake-up to within 0.1 dB of the top gain | 0.88 us | 1.57 us (ss_cold) | at most 2 us at tt, ss_cold, ff_cold | wakeup |
 
+Every figure is taken at the RFIN pin with no pad or ESD diodes on it. Their capacitance adds
+to that of RFIN and makes S11 worse.
+
 Every row is met except four, which stay in signoff/pending with their best figures: the
 project's own saturation-margin row, which the gain stage's stack and the buffer's sink hold
 near 60 mV at ss_hot, S11 from 75 ohm in settings 2 to 4, which the capacitance on RFIN holds
