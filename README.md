@@ -227,44 +227,41 @@ verdict and signoff/pending, and closes with a line `N passed, N failed` that co
 cases and the sign-off runs as one more. It fails when any configuration in signoff/ gives no
 verdict or says FAIL or ERROR.
 
-On 8 cores `.ci/run` took 23 min 37 s on a clean clone with an empty HOME and shared/ beside
-it, and 136.8 CPU-minutes (user 135 min 5 s plus sys 1 min 45 s of `time bash .ci/run`), with
-nothing else running. A second clean-clone run, after the documents of this release, took
-24 min 34 s and 127.2 CPU-minutes with a characterisation run of two jobs beside it. Both are
-over the budget of 60 CPU-minutes, and the item stands in signoff/pending. On 2 cores the same
-CPU time needs at least 68 minutes of CI's 120 (estimated, not run). The release before the saturated bias was recorded at 66.9 CPU-minutes, but the
-machine has since run slower: its tran bench at tt took 75.3 s of CPU in this session against
-45 s in its own record, and 93.5 s on the present circuit beside it, so about 1.7 times of the
-rise is the machine and 1.24 times the circuit. The circuit adds 56 extracted devices in the
-reference and the bias (327 in all against 271), two loops to bias_stab, rows at 95 and 105 uA
-(about 1 CPU-minute), a planted fault, and 0.5 us to the change from setting 1 to 2 of modes,
-which the settling measure's drift check needs. The ac, stab and model benches were made
-cheaper (the first Newton attempt of each operating point, which never converges on this
-circuit, is skipped, and gmin steps of 3 reach the same point; the model's multitone is one
-inverse FFT), with every figure unchanged at tt, ss_cold and ff_cold to printed precision.
+On 8 cores `.ci/run` took 12 min 4 s on a clean clone with an empty HOME and shared/ beside
+it, and 69.3 CPU-minutes (user 67 min 42 s plus sys 1 min 35 s of `time bash .ci/run`), with
+nothing else running. That is over the budget of 60 CPU-minutes, and the item stands in
+signoff/pending. On 2 cores the same CPU time needs at least 35 minutes of CI's 120 (estimated,
+not run). The same circuit took 136.8 CPU-minutes in an earlier session's clean-clone run, so the
+machine's speed varies by about two times from one session to the next. The transient benches
+(modes, tran, twotone, wakeup and model) take 2593 of the 3738 bench-seconds. The ac, stab and
+model benches skip the first Newton attempt of each operating point, which never converges on
+this circuit, and reach the same point with gmin steps of 3, and the model's multitone is one
+inverse FFT. Every figure of those benches is unchanged by this at tt, ss_cold and ff_cold to
+printed precision.
 
 The time of each bench over its corners in the sign-off run of coaxpga of that CI run is given
 below, in seconds, from the file times of each run's own folder (`python3 -m measurement.cost
 build/signoff/coaxpga/spec`). Each run is one single-threaded ngspice or command, and the
-samples count towards their corner. The rows at 95 and 105 uA took 44 s (ac) and 8 s (noise) of these.
+samples count towards their corner. The rows at 95 and 105 uA took 25 s (ac) and 5 s (noise) of
+these.
 
 | bench | ff_cold | ss_cold | ss_cold_bcs | ss_hot | ss_hot_bcs | tt | tt_hot_lv_bcs | total |
 |---|---|---|---|---|---|---|---|---|
-| ac | 73 | 332 | 113 | 247 | 79 | 108 | 101 | 1053 |
-| bias_stab | 42 | 55 | 56 | 51 | 53 | 55 | 42 | 355 |
-| headroom | 9 | 10 | 10 | 7 | 9 | 7 | 8 | 62 |
-| model | 152 | 150 | 164 | 160 | 153 | 156 | 142 | 1076 |
-| model_steps | 12 | 15 | 16 | 12 | 15 | 14 | 14 | 98 |
-| modes | 294 | 290 | 305 | 319 | 294 | 407 | 366 | 2275 |
-| noise | 5 | 4 | 4 | 3 | 6 | 5 | 12 | 39 |
-| power |  |  |  |  |  | 25 |  | 25 |
-| powerdown | 29 | 26 | 31 | 25 | 26 | 30 | 26 | 193 |
-| stab | 21 | 42 | 34 | 28 | 22 | 33 | 27 | 207 |
-| tran | 113 | 119 | 110 | 116 | 110 | 114 | 110 | 791 |
-| twotone | 103 | 108 | 107 | 114 | 111 | 106 | 125 | 773 |
-| twotone_z75 |  | 120 |  | 98 |  |  |  | 218 |
-| wakeup | 132 | 167 |  |  |  | 232 |  | 531 |
-| all |  |  |  |  |  |  |  | 7695 |
+| ac | 45 | 189 | 58 | 127 | 43 | 54 | 48 | 564 |
+| bias_stab | 21 | 24 | 23 | 19 | 22 | 22 | 22 | 153 |
+| headroom | 3 | 4 | 4 | 4 | 4 | 4 | 4 | 27 |
+| model | 73 | 78 | 76 | 70 | 73 | 84 | 62 | 517 |
+| model_steps | 7 | 9 | 10 | 8 | 10 | 9 | 9 | 61 |
+| modes | 120 | 133 | 128 | 132 | 119 | 199 | 160 | 991 |
+| noise | 2 | 3 | 4 | 2 | 3 | 4 | 7 | 25 |
+| power |  |  |  |  |  | 11 |  | 11 |
+| powerdown | 12 | 14 | 15 | 12 | 14 | 16 | 14 | 97 |
+| stab | 13 | 22 | 18 | 18 | 14 | 14 | 11 | 109 |
+| tran | 53 | 63 | 58 | 60 | 57 | 50 | 53 | 394 |
+| twotone | 67 | 69 | 61 | 57 | 54 | 58 | 67 | 433 |
+| twotone_z75 |  | 50 |  | 49 |  |  |  | 99 |
+| wakeup | 67 | 74 |  |  |  | 117 |  | 258 |
+| all |  |  |  |  |  |  |  | 3738 |
 
 For the release with the modes, the long benches were rebuilt for speed without changing what
 their rows measure. Each new deck was run beside the old one on the same circuit (core
