@@ -236,6 +236,14 @@ The failures of the circuit are listed in the table below, with their cause and 
        node.
      - The change from 1 to 2 runs 1 us. Row settling: 1.40 us at ss_cold, set by the change
        from 2 to 1.
+   * - 35
+     - The core broke rule M1.e: the T3 and T2 gate wires, both 0.4 um wide, ran 6.7 um side by
+       side 0.20 um apart, where the rule asks 0.22 um (layout/core.py).
+     - The two wire levels were 0.6 um apart, enough for the plain Metal1 space but not for the
+       wide-line space. The kit's KLayout deck, which ``signoff run`` uses, reported no M1.e
+       error on that layout, in deep and in flat mode.
+     - The levels are 0.65 um apart, 0.25 um of space. A one-off scan of the wide-line spaces
+       M1.e and Mn.e over the merged metals of every drawn cell found no other pair.
 
 2. Bench and tool traps
 =======================

@@ -294,10 +294,11 @@ spine[sn].append(yw[3])
 
 # T2 and T3 gates
 # Keep S7 inside S6 in the row: the T3 wire then nests inside the T2 wire and both fit in
-# Metal1 without crossing.
+# Metal1 without crossing. The two 0.4 um wires run side by side for several um, so they
+# sit 0.65 um apart, 0.25 um of space against the 0.22 um of rule M1.e.
 for level, gate in enumerate(("T3", "T2")):
     pins = [row[n]["pin"](centre(row[n]["gate"])[0]) for n in row if row[n]["nets"][1] == gate]
-    y_wire = yTop + 1.3 + 0.6 * level
+    y_wire = yTop + 1.3 + 0.65 * level
     for xp, yp in pins:
         wire(1, xp, yp, xp, y_wire)
     wire(1, pins[0][0], y_wire, pins[-1][0], y_wire)
