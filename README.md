@@ -227,41 +227,41 @@ verdict and signoff/pending, and closes with a line `N passed, N failed` that co
 cases and the sign-off runs as one more. It fails when any configuration in signoff/ gives no
 verdict or says FAIL or ERROR.
 
-On 8 cores `.ci/run` took 12 min 4 s on a clean clone with an empty HOME and shared/ beside
-it, and 69.3 CPU-minutes (user 67 min 42 s plus sys 1 min 35 s of `time bash .ci/run`), with
+On 8 cores `.ci/run` took 13 min 3 s on a clean clone with an empty HOME and shared/ beside
+it, and 74.8 CPU-minutes (user 73 min 6 s plus sys 1 min 42 s of `time bash .ci/run`), with
 nothing else running. That is over the budget of 60 CPU-minutes, and the item stands in
-signoff/pending. On 2 cores the same CPU time needs at least 35 minutes of CI's 120 (estimated,
-not run). The same circuit took 136.8 CPU-minutes in an earlier session's clean-clone run, so the
-machine's speed varies by about two times from one session to the next. The transient benches
-(modes, tran, twotone, wakeup and model) take 2593 of the 3738 bench-seconds. The ac, stab and
-model benches skip the first Newton attempt of each operating point, which never converges on
-this circuit, and reach the same point with gmin steps of 3, and the model's multitone is one
-inverse FFT. Every figure of those benches is unchanged by this at tt, ss_cold and ff_cold to
-printed precision.
+signoff/pending. On 2 cores the same CPU time needs at least 38 minutes of CI's 120 (estimated,
+not run). Clean-clone runs of this circuit in earlier sessions took 69.3 and 136.8
+CPU-minutes, so the machine's speed varies by about two times from one session to the next.
+The transient benches (modes, tran, twotone, wakeup and model) take 2818 of the 4025
+bench-seconds. The ac, stab and model benches skip the first Newton attempt of each operating
+point, which never converges on this circuit, and reach the same point with gmin steps of 3,
+and the model's multitone is one inverse FFT. Every figure of those benches is unchanged by
+this at tt, ss_cold and ff_cold to printed precision.
 
 The time of each bench over its corners in the sign-off run of coaxpga of that CI run is given
 below, in seconds, from the file times of each run's own folder (`python3 -m measurement.cost
 build/signoff/coaxpga/spec`). Each run is one single-threaded ngspice or command, and the
-samples count towards their corner. The rows at 95 and 105 uA took 25 s (ac) and 5 s (noise) of
+samples count towards their corner. The rows at 95 and 105 uA took 27 s (ac) and 4 s (noise) of
 these.
 
 | bench | ff_cold | ss_cold | ss_cold_bcs | ss_hot | ss_hot_bcs | tt | tt_hot_lv_bcs | total |
 |---|---|---|---|---|---|---|---|---|
-| ac | 45 | 189 | 58 | 127 | 43 | 54 | 48 | 564 |
-| bias_stab | 21 | 24 | 23 | 19 | 22 | 22 | 22 | 153 |
-| headroom | 3 | 4 | 4 | 4 | 4 | 4 | 4 | 27 |
-| model | 73 | 78 | 76 | 70 | 73 | 84 | 62 | 517 |
-| model_steps | 7 | 9 | 10 | 8 | 10 | 9 | 9 | 61 |
-| modes | 120 | 133 | 128 | 132 | 119 | 199 | 160 | 991 |
-| noise | 2 | 3 | 4 | 2 | 3 | 4 | 7 | 25 |
+| ac | 41 | 171 | 55 | 129 | 43 | 58 | 54 | 551 |
+| bias_stab | 28 | 33 | 29 | 24 | 25 | 24 | 25 | 188 |
+| headroom | 6 | 6 | 7 | 5 | 6 | 6 | 4 | 40 |
+| model | 66 | 75 | 72 | 81 | 70 | 73 | 75 | 513 |
+| model_steps | 9 | 8 | 13 | 7 | 6 | 10 | 7 | 60 |
+| modes | 152 | 148 | 154 | 155 | 166 | 220 | 180 | 1175 |
+| noise | 3 | 3 | 3 | 2 | 3 | 3 | 7 | 24 |
 | power |  |  |  |  |  | 11 |  | 11 |
-| powerdown | 12 | 14 | 15 | 12 | 14 | 16 | 14 | 97 |
-| stab | 13 | 22 | 18 | 18 | 14 | 14 | 11 | 109 |
-| tran | 53 | 63 | 58 | 60 | 57 | 50 | 53 | 394 |
-| twotone | 67 | 69 | 61 | 57 | 54 | 58 | 67 | 433 |
-| twotone_z75 |  | 50 |  | 49 |  |  |  | 99 |
-| wakeup | 67 | 74 |  |  |  | 117 |  | 258 |
-| all |  |  |  |  |  |  |  | 3738 |
+| powerdown | 17 | 18 | 21 | 14 | 13 | 17 | 13 | 112 |
+| stab | 12 | 18 | 21 | 19 | 11 | 13 | 11 | 104 |
+| tran | 57 | 71 | 61 | 69 | 67 | 61 | 63 | 449 |
+| twotone | 63 | 52 | 54 | 56 | 56 | 53 | 63 | 397 |
+| twotone_z75 |  | 65 |  | 51 |  |  |  | 116 |
+| wakeup | 76 | 83 |  |  |  | 125 |  | 284 |
+| all |  |  |  |  |  |  |  | 4025 |
 
 For the release with the modes, the long benches were rebuilt for speed without changing what
 their rows measure. Each new deck was run beside the old one on the same circuit (core
